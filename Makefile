@@ -1,0 +1,68 @@
+CELLS := bitcell colslice replica rowdec control sequencer header doutlatch
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LEVELS := spice/array.spice spice/core.spice spice/macro.spice
+DECKS := march access wake leakage power sleepcut firing
+CONFIG := signoff/bazot.toml
+CORNER ?= tt
+JOBS ?= 5
+
+.PHONY: all netlist schematics generated check-generated test tcltest signoff clean
+.DELETE_ON_ERROR:
+
+all: netlist
+	signoff sim $(CONFIG) march --corner $(CORNER) --out build/signoff/make-march
+	signoff sim $(CONFIG) access --corner $(CORNER) --out build/signoff/make-access
+
+# SCHEMATICS AND NETLISTS
+schematics: $(CELLS:%=cells/%.sch)
+
+cells/%.sch: cells/%.cell scripts/schematic.tcl
+	tclsh scripts/schematic.tcl $< $@
+
+netlist: $(NETLISTS)
+
+# xschem exits 1 without a netlist when HOME has no .xschem folder.
+build/netlist/%.spice: cells/%.sch | build/netlist
+	mkdir -p $(HOME)/.xschem
+	cd build/netlist && xschem --rcfile $(XSCHEMRC) -n -s -q -x \
+	    --tcl 'set undo_type memory; set top_is_subckt 1' -o . $(abspath $<)
+	test -s $@
+
+build/netlist:
+	mkdir -p $@
+
+# GENERATED LEVELS AND DECKS
+generated: $(LEVELS) $(DECKS:%=benches/%.sp)
+
+$(LEVELS): scripts/levels.tcl
+	tclsh scripts/levels.tcl
+
+$(DECKS:%=benches/%.sp): scripts/benches.tcl
+	tclsh scripts/benches.tcl
+
+# Committed schematics, levels and decks must equal what their scripts type out now.
+check-generated:
+	rm -rf build/generated && mkdir -p build/generated/cells build/generated/spice build/generated/benches
+	for cell in $(CELLS); do tclsh scripts/schematic.tcl cells/$$cell.cell build/generated/cells/$$cell.sch || exit 1; done
+	tclsh scripts/levels.tcl build/generated/spice
+	tclsh scripts/benches.tcl build/generated/benches
+	for cell in $(CELLS); do diff -q cells/$$cell.sch build/generated/cells/$$cell.sch || exit 1; done
+	for level in $(LEVELS); do diff -q $$level build/generated/$$level || exit 1; done
+	for deck in $(DECKS); do diff -q benches/$$deck.sp build/generated/benches/$$deck.sp || exit 1; done
+
+# TESTS
+test: netlist check-generated tcltest signoff
+
+tcltest:
+	tclsh tests/all.tcl
+
+# A whole-macro run holds about 4 GB, so JOBS bounds the runs that share the machine's memory.
+signoff: netlist
+	set -e; for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue;; esac; \
+	    signoff run -j $(JOBS) $$config; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,154 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who saw only the
+requirements and the plan, and again later by a reviewer who read the revised
+plan and the specification. Each fault below came with a failing case. The
+plan was fixed for every one, and no limit was eased. The last column names the
+testbench or run that covers the case; the results are in the README.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A sign-only MSB-first search truncates: an amplifier at +31 mV ends at
+       1100 and keeps 5.6 mV, so a 30-sample run fails almost surely, and an
+       amplifier at -50 mV ends at 0000 without any flag.
+     - serious
+     - A half-step unit on one latch node, switched by ``HALF`` during the
+       search, makes the search round. A column that ends at 0000 or 1111 is
+       fired once more and an outward decision sets ``CAL_FAIL``.
+     - trim bench (30 samples, search with ``HALF``); the end-of-range check
+       is in the search script and its tests. The logic bench cases wait for
+       the trim controller.
+   * - 2
+     - The gain of a load-imbalance trim follows the latch pair's overdrive at
+       firing and spreads by 1.4 to 1.6 over the corners, against the 1.125
+       that a 5.33 mV minimum and 6.0 mV maximum step allow.
+     - serious
+     - The trimcurve bench runs at all five corners from the first slice on,
+       and the recorded attempts to narrow the spread are kept in the design
+       notes.
+     - trimcurve bench at every corner
+   * - 3
+     - In this PDK ``fs`` is slow NMOS with fast PMOS. A cell sized for write
+       at the wrong skewed corner fails the march when cold.
+     - moderate
+     - Corners locked as fs_hot (write, smallest split) and sf_cold (PMOS
+       headroom).
+     - march and decision at fs_hot and sf_cold in every CI run
+   * - 4
+     - An inverter chain for ``SAE`` runs faster at fs than at ss for the same
+       cell current, so a chain set for 100 mV at ss_hot gives 75 to 80 mV at
+       fs_hot.
+     - moderate
+     - ``SAE`` fires from a replica bitline that tracks the cell current.
+     - access bench prints the smallest split at ``SAE`` at every corner; the
+       project row ``sae_split`` holds it to 100 mV at ss_hot and fs_hot
+   * - 5
+     - A trim step of 1 % to 2 % with 0.5 fF units needs 60 to 90 fF on each
+       latch node, which raises the read energy and loads the bitlines.
+     - moderate
+     - Latch node carried into the decision and power budgets; the wordline
+       drops as ``ISO_B`` rises and the switches stay open through writes.
+     - power bench at tt; march at fs_hot
+   * - 6
+     - Registering the address with kit flip-flops costs about 0.85 ns at
+       ss_hot, and the output latch about 0.75 ns.
+     - minor
+     - Address latches transparent while ``CLK`` is low, so predecoding runs
+       in the setup time; the output step is budgeted at 0.75 ns.
+     - access bench at ss_hot and fs_hot
+   * - 7
+     - ``READY`` made on VDDP releases the clamps before any precharge, and
+       ``SLEEP`` raised during a write clamps the wordline mid-write.
+     - serious
+     - An always-on sequencer samples ``SLEEP`` on ``CLK``, lets the cycle
+       finish, then clamps and turns the headers off. On wake it holds the
+       clamps until VDDP is sensed up and one precharge has run.
+     - wake bench; sleepcut bench (``SLEEP`` raised during a write and a
+       read, then every word read back)
+   * - 8
+     - With ``READY`` at 10 ns and an unfavourable clock phase, the first
+       read completes at 22.7 to 23.9 ns.
+     - serious
+     - ``READY`` within 6 ns, and edges while ``READY`` is low are ignored.
+     - wake bench with a clock edge placed 0.1 ns before ``READY`` rises
+   * - 9
+     - Off hvt PMOS leaks about 9.2 nA/um at ff_hot, so 100 um of header and
+       64 code bits reach 5.2 to 5.3 uA.
+     - serious
+     - hvt pull-ups in the cell, at most 50 um of header (48 um drawn), and a
+       2.3 uA budget for the trim controller.
+     - leakage bench at ff_hot; the trim controller's gate netlist is not
+       built yet and is on the pending list
+   * - 10
+     - The trim controller had no reset, so its outputs start unknown and it
+       can wake inside a search.
+     - serious
+     - ``RESET_N`` puts it in idle with every code at 1000; the search pauses
+       while ``READY`` is low.
+     - not built yet: the reset test and the logic bench are on the pending
+       list
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The replica bitline discharges only through cells on the wordline
+       enable, so with the wordlines held off for a trim firing ``SAE`` never
+       fires and the search reads a stale DOUT.
+     - serious
+     - The replica wordline ``RWL`` rises in every read, write and firing
+       cycle. Only the array wordlines are gated.
+     - firing bench: the core fires sixteen amplifiers with codes at both ends
+       of the range and DOUT must change accordingly
+   * - 2
+     - Control is on VDDP and powers up in a random state, which can start a
+       write or open a row onto discharged bitlines as the clamps release.
+     - serious
+     - The sequencer holds control in reset from the always-on domain
+       (``RST_B`` low: no wordline, write or sense enable, precharge on) from
+       power-down until the wake precharge is done.
+     - wake and sleepcut benches
+   * - 3
+     - The trim codes change during the firing that they are meant to set, and
+       the injected charge is ten times a trim step.
+     - serious
+     - The trim controller must update the codes and ``HALF`` in one cycle
+       with precharge on and fire in the next.
+     - not built yet: on the pending list with the trim controller
+   * - 4
+     - With the headers off, VDDP falls only by leakage, so a wake bench of
+       practical length never ramps VDDP from 0 V.
+     - serious
+     - The wake bench empties VDDP and every bitline through bench-only kit
+       NMOS devices before ``SLEEP`` falls.
+     - wake bench prints VDDP at wake; the project row ``wake_from_zero``
+       holds it under 100 mV
+   * - 5
+     - Sampling ``SLEEP`` on the clock delays wake by up to one period, so the
+       worst first read lands at 22.6 ns.
+     - serious
+     - Wake starts as soon as ``SLEEP`` falls, with no clock edge. Cycles are
+       gated by ``READY``.
+     - wake bench with the edge just before ``READY``; a phase sweep as a
+       make target

@@ -1,0 +1,4 @@
+* The cells of bench trimcurve
+* bitcell
+.subckt bitcell BL BLB WL VDD VSS
+.ends

@@ -38,11 +38,8 @@ xisoqb qb 0 0 0 vdd vdd qb_latch sky130_fd_sc_hd__lpflow_inputiso0p_1
 * The cell starts at 1 so that the write of 0 must flip it.
 .ic v(xcol.xcell0.t)={vdd} v(xcol.xcell0.tb)=0
 
-.tran 5p {tend+0.5n}
-
 .control
-set num_threads=1
-save v(xcol.xslice.sl) v(xcol.xslice.slb) v(sae) v(q) v(qb) v(vdd)
+save v(xcol.xslice.sl) v(xcol.xslice.slb) v(sae) v(q) v(qb) v(vdd) v(bl) v(blb)
 
 * The enable time is found by secant steps on the split that the latch holds at SAE, six reads at most.
 * A read counts once the split lies between 50 and 53 mV.
@@ -55,7 +52,8 @@ let settled = 0
 repeat 6
   alterparam tiso = $&tiso_now
   reset
-  run
+  let stop = tiso_now + 2.05e-9
+  tran 5p $&stop
   let reads = reads + 1
   let half = v(vdd)[0]/2
   let latch_split = v(xcol.xslice.slb) - v(xcol.xslice.sl)
@@ -86,10 +84,16 @@ if q_peak > half
   echo "error: Q rose, the read returned the wrong value"
   quit 1
 end
+* The isolation switches open as the latch fires, so the latch never pulls a bitline down.
+meas tran bl_least min v(bl) from=$&t_sae
+meas tran blb_least min v(blb) from=$&t_sae
+compose leasts values bl_least blb_least
 let decision_ns = t_decision*1e9
 let split_mv = split*1e3
+let bitline_least_mv = vecmin(leasts)*1e3
 print decision_ns
 print split_mv
+print bitline_least_mv
 .endc
 
 .end

@@ -7,7 +7,7 @@ CONFIG := signoff/bazot.toml
 CORNER ?= tt
 JOBS ?= 5
 
-.PHONY: all netlist schematics generated check-generated test tcltest signoff clean
+.PHONY: all netlist schematics generated check-generated test tcltest signoff wake-phases crossings clean
 .DELETE_ON_ERROR:
 
 all: netlist
@@ -63,6 +63,17 @@ signoff: netlist
 	    case $$config in *.limits.toml) continue;; esac; \
 	    signoff run -j $(JOBS) $$config; \
 	done
+
+# LONGER RUNS, NOT IN CI
+# Wake with the ignored clock edge at several leads before READY; a negative lead puts the edge after READY.
+wake-phases: netlist
+	signoff sim $(CONFIG) wake --corner $(CORNER) --at edge_lead=-2n,-0.5n,-0.1n,0.1n,0.5n,2n,5n \
+	    --out build/signoff/make-wake-phases
+
+# The shortest slice bench at the crossings that the ranges allow beyond the locked corners.
+crossings: netlist
+	signoff sim $(CONFIG) decision --corner ss_hot,fs_hot --at temp=-40 --out build/signoff/make-crossings-cold
+	signoff sim $(CONFIG) decision --corner ff_hot --at vdd=1.62 --out build/signoff/make-crossings-low
 
 clean:
 	rm -rf build

@@ -1,4 +1,5 @@
 BAZOT leakage: whole macro in power-down, clock stopped
+* Typed out by scripts/benches.tcl; edit that script, then run it again.
 .include spice/column.spice
 .include spice/array.spice
 .include spice/core.spice
@@ -6,7 +7,8 @@ BAZOT leakage: whole macro in power-down, clock stopped
 
 * SUPPLIES
 * The macro and the testbench drivers have their own sources, so the macro's current is measured alone.
-vdd vdd 0 pwl(0 0 2n {vdd})
+* The supply node is not named vdd: ngspice 45 replaces such a node on the core's long instance line.
+vdd vpwr 0 pwl(0 0 2n {vdd})
 vdrive vdrive 0 pwl(0 0 2n {vdd})
 
 * INPUT DRIVERS
@@ -63,7 +65,7 @@ xdrive_reset_n source_reset_n 0 0 vdrive vdrive reset_n sky130_fd_sc_hd__buf_2
 
 * MACRO
 xmacro clk ce we a0 a1 a2 a3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
-+ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 sleep reset_n ready vdd 0 bazot
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 sleep reset_n ready vpwr 0 bazot
 
 * OUTPUT LOADS
 * Each DOUT drives a flip-flop D pin and 10 fF of route.
@@ -140,9 +142,9 @@ xempty33 xmacro.xcore.xarray.blb15 empty 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 
 
 * CHECKS
 .control
-save v(vdd) i(vdd)
+save v(vpwr) i(vdd)
 tran 0.2n 260n
-meas tran supply find v(vdd) at=20n
+meas tran supply find v(vpwr) at=20n
 let half = supply / 2
 meas tran current avg i(vdd) from=230n to=260n
 let pd_leakage_ua = -current * 1e6

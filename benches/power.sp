@@ -1,4 +1,5 @@
 BAZOT read power: reads at 100 MHz with all sixteen outputs toggling
+* Typed out by scripts/benches.tcl; edit that script, then run it again.
 .include spice/column.spice
 .include spice/array.spice
 .include spice/core.spice
@@ -6,7 +7,8 @@ BAZOT read power: reads at 100 MHz with all sixteen outputs toggling
 
 * SUPPLIES
 * The macro and the testbench drivers have their own sources, so the macro's current is measured alone.
-vdd vdd 0 pwl(0 0 2n {vdd})
+* The supply node is not named vdd: ngspice 45 replaces such a node on the core's long instance line.
+vdd vpwr 0 pwl(0 0 2n {vdd})
 vdrive vdrive 0 pwl(0 0 2n {vdd})
 
 * INPUT DRIVERS
@@ -63,7 +65,7 @@ xdrive_reset_n source_reset_n 0 0 vdrive vdrive reset_n sky130_fd_sc_hd__buf_2
 
 * MACRO
 xmacro clk ce we a0 a1 a2 a3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
-+ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 sleep reset_n ready vdd 0 bazot
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 sleep reset_n ready vpwr 0 bazot
 
 * OUTPUT LOADS
 * Each DOUT drives a flip-flop D pin and 10 fF of route.
@@ -102,9 +104,9 @@ cload15 dout15 0 10f
 
 * CHECKS
 .control
-save v(vdd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) i(vdd)
+save v(vpwr) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) i(vdd)
 tran 0.2n 140n
-meas tran supply find v(vdd) at=20n
+meas tran supply find v(vpwr) at=20n
 let half = supply / 2
 * Eight reads after two settling reads
 meas tran current avg i(vdd) from=60n to=140n

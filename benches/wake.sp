@@ -1,4 +1,5 @@
 BAZOT wake: first correct read after power-down, VDDP and bitlines from 0 V
+* Typed out by scripts/benches.tcl; edit that script, then run it again.
 .include spice/column.spice
 .include spice/array.spice
 .include spice/core.spice
@@ -6,9 +7,13 @@ BAZOT wake: first correct read after power-down, VDDP and bitlines from 0 V
 
 * SUPPLIES
 * The macro and the testbench drivers have their own sources, so the macro's current is measured alone.
-vdd vdd 0 pwl(0 0 2n {vdd})
+* The supply node is not named vdd: ngspice 45 replaces such a node on the core's long instance line.
+vdd vpwr 0 pwl(0 0 2n {vdd})
 vdrive vdrive 0 pwl(0 0 2n {vdd})
 .param wake_time=81.0n
+* How long before READY the ignored clock edge comes; negative puts the edge after READY.
+.param edge_lead=0.1n
+vlead lead 0 {edge_lead}
 
 * INPUT DRIVERS
 vsource_clk source_clk 0 pulse(0 {vdd} 0 0.1n 0.1n 4.9n 10n)
@@ -62,7 +67,7 @@ xdrive_reset_n source_reset_n 0 0 vdrive vdrive reset_n sky130_fd_sc_hd__buf_2
 
 * MACRO
 xmacro clk ce we a0 a1 a2 a3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
-+ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 sleep reset_n ready vdd 0 bazot
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 sleep reset_n ready vpwr 0 bazot
 
 * OUTPUT LOADS
 * Each DOUT drives a flip-flop D pin and 10 fF of route.
@@ -144,22 +149,22 @@ xempty33 xmacro.xcore.xarray.blb15 empty 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 
 
 * CHECKS
 .control
-save v(vdd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(sleep) v(ready) v(xmacro.xcore.vddp)
+save v(vpwr) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(sleep) v(ready) v(xmacro.xcore.vddp) v(lead)
 tran 0.2n 150n
-meas tran supply find v(vdd) at=20n
+meas tran supply find v(vpwr) at=20n
 let half = supply / 2
 meas tran sleep_fall when v(sleep)=$&half fall=1 td=70n
 meas tran ready_rise when v(ready)=$&half rise=1 td=70n
 let ready_delay = ready_rise - sleep_fall
 let source_lag = sleep_fall - 81.0e-9
-* Earliest edge whose SLEEP time still lies after the discharge
-let edge = ceil((78.0e-9 + ready_delay) / 10.0e-9) * 10.0e-9
-let moved = edge + 0.1e-9 - ready_delay - source_lag
+* Earliest edge whose SLEEP time lies 5 ns after the discharge, so the lead can be swept either way
+let edge = ceil((83.0e-9 + ready_delay) / 10.0e-9) * 10.0e-9
+let moved = edge + v(lead)[0] - ready_delay - source_lag
 set edge_time = $&edge
 alterparam wake_time = $&moved
 reset
 tran 0.2n 150n
-meas tran supply find v(vdd) at=20n
+meas tran supply find v(vpwr) at=20n
 let half = supply / 2
 let edge = $edge_time
 meas tran sleep_fall when v(sleep)=$&half fall=1 td=70n

@@ -1,11 +1,11 @@
 #!/usr/bin/env tclsh
-# Types out the whole-macro testbenches benches/*.sp from their cycle lists below.
 
 set period 10.0       ;# ns, 100 MHz
 set first_edge 20.0   ;# ns, after power-up and reset
 set edge 0.1          ;# ns, input edges
 set levels {spice/column.spice spice/array.spice spice/core.spice spice/macro.spice}
-set inputs [concat CLK CE WE A0 A1 A2 A3 [lmap bit [lrange {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} 0 end] {string cat DIN $bit}] SLEEP RESET_N]
+set bits {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
+set inputs [concat CLK CE WE A0 A1 A2 A3 [lmap bit $bits {string cat DIN $bit}] SLEEP RESET_N]
 
 proc word_pattern {word} {
     return [expr {((($word << 12) | ($word << 8) | ($word << 4) | $word) ^ 0x5A5A) & 0xFFFF}]
@@ -75,11 +75,12 @@ proc clock_pwl {count {stop -1}} {
 
 # DECK PARTS
 proc deck_head {title} {
-    set text "$title\n"
+    set text "$title\n* Typed out by scripts/benches.tcl; edit that script, then run it again.\n"
     foreach level $::levels { append text ".include $level\n" }
     append text "\n* SUPPLIES\n"
     append text "* The macro and the testbench drivers have their own sources, so the macro's current is measured alone.\n"
-    append text "vdd vdd 0 pwl(0 0 2n {vdd})\n"
+    append text "* The supply node is not named vdd: ngspice 45 replaces such a node on the core's long instance line.\n"
+    append text "vdd vpwr 0 pwl(0 0 2n {vdd})\n"
     append text "vdrive vdrive 0 pwl(0 0 2n {vdd})\n"
     return $text
 }
@@ -103,10 +104,10 @@ proc drivers {cycles {skip {}} {clock_stop -1} {extra {}}} {
 }
 
 proc macro_instance {{level macro}} {
-    set pins [concat clk ce we a0 a1 a2 a3 [lmap bit {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {string cat din $bit}] \
-        [lmap bit {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {string cat dout $bit}] sleep reset_n ready]
+    set pins [concat clk ce we a0 a1 a2 a3 [lmap bit $::bits {string cat din $bit}] [lmap bit $::bits {string cat dout $bit}] \
+        sleep reset_n ready]
     if {$level eq "macro"} {
-        set text "\n* MACRO\nxmacro [join [lrange $pins 0 22]]\n+ [join [lrange $pins 23 end]] vdd 0 bazot\n"
+        set text "\n* MACRO\nxmacro [join [lrange $pins 0 22]]\n+ [join [lrange $pins 23 end]] vpwr 0 bazot\n"
     } else {
         # Codes at the ends of the trim range: 0000 in even columns, 1111 in odd ones, HALF low.
         set code {}
@@ -114,8 +115,8 @@ proc macro_instance {{level macro}} {
             lappend code {*}[lrepeat 4 [expr {$column % 2 ? "tie_high" : "tie_low"}]]
         }
         set text "\n* CORE WITH FIXED CODES\nxcore [join [lrange $pins 0 22]]\n+ [join [lrange $pins 23 end]] cal_busy cal_fire\n"
-        append text "+ [join [lrange $code 0 31]]\n+ [join [lrange $code 32 end]] tie_low vdd 0 core\n"
-        append text "xtie 0 0 vdd vdd tie_high tie_low sky130_fd_sc_hd__conb_1\n"
+        append text "+ [join [lrange $code 0 31]]\n+ [join [lrange $code 32 end]] tie_low vpwr 0 core\n"
+        append text "xtie 0 0 vpwr vpwr tie_high tie_low sky130_fd_sc_hd__conb_1\n"
     }
     append text "\n* OUTPUT LOADS\n"
     append text "* Each DOUT drives a flip-flop D pin and 10 fF of route.\n"
@@ -148,9 +149,8 @@ proc read_checks {cycles} {
     return [list $measures $sums $checks]
 }
 
-
 # The transient runs from the control block, since ngspice -b would run a dot analysis once more.
-proc transient {step stop} { return "tran $step [ns $stop]\nmeas tran supply find v(vdd) at=[ns [edge_time 0]]\nlet half = supply / 2\n" }
+proc transient {step stop} { return "tran $step [ns $stop]\nmeas tran supply find v(vpwr) at=[ns [edge_time 0]]\nlet half = supply / 2\n" }
 
 proc checked_run {cycles measures sums} {
     set text "\n* CHECKS\n.control\n[save_line {}][transient 0.2n [stop_time $cycles]]"
@@ -170,37 +170,9 @@ proc write_deck {name text} {
 
 proc stop_time {cycles} { edge_time [llength $cycles] }
 
-# MARCH
-proc march {} {
-    set cycles {}
-    foreach pass {0 1} {
-        for {set word 0} {$word < 16} {incr word} {
-            set data [expr {[word_pattern $word] ^ ($pass ? 0xFFFF : 0)}]
-            lappend cycles [dict create op write word $word data $data]
-        }
-        for {set word 0} {$word < 16} {incr word} {
-            set data [expr {[word_pattern $word] ^ ($pass ? 0xFFFF : 0)}]
-            lappend cycles [dict create op read word $word expect $data]
-        }
-    }
-    lassign [read_checks $cycles] measures sums checks
-    set text [deck_head "BAZOT march: two complementary patterns written and read in all sixteen words"]
-    append text [drivers $cycles] [macro_instance]
-    append text "\n* CHECKS\n"
-    append text ".meas tran supply find v(vdd) at=[ns [edge_time 0]]\n"
-    append text $measures
-    append text "\n.tran 0.2n [ns [stop_time $cycles]]\n"
-    append text ".control\n"
-    append text "save v(vdd) [join [lmap bit {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {string cat v(dout $bit )}] { }]\n"
-    append text "run\nlet half = supply / 2\nlet wrong_bits = 0\n$sums"
-    append text "print wrong_bits\n.endc\n.end\n"
-    write_deck march [string map {"v(dout " "v(dout" " )" ")"} $text]
-}
+proc all_bits {format} { join [lmap bit $::bits {format $format $bit}] " " }
 
-
-proc all_bits {format} { join [lmap bit {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {format $format $bit $bit}] " " }
-
-proc save_line {extra} { return "save v(vdd) [all_bits v(dout%d)] $extra\n" }
+proc save_line {extra} { return "save v(vpwr) [all_bits v(dout%d)] $extra\n" }
 
 # Bench-only kit devices that empty VDDP and every bitline while the headers are off, so wake starts from 0 V.
 proc discharge {start stop} {
@@ -292,20 +264,23 @@ proc wake {} {
     set empty_stop [expr {[edge_time 6] - 3}]
     set text [deck_head "BAZOT wake: first correct read after power-down, VDDP and bitlines from 0 V"]
     append text ".param wake_time=[expr {[edge_time 6] + 1}]n\n"
+    append text "* How long before READY the ignored clock edge comes; negative puts the edge after READY.\n"
+    append text ".param edge_lead=0.1n\n"
+    append text "vlead lead 0 {edge_lead}\n"
     append text [drivers $cycles SLEEP] [macro_instance]
     append text "\n* SLEEP\n"
     append text "* High from the fourth cycle, low at wake_time whatever the clock phase.\n"
     append text "vsource_sleep source_sleep 0 pwl(0 0 [ns [expr {[edge_time 3] - 5}]] 0 [ns [expr {[edge_time 3] - 5 + $::edge}]] {vdd} {wake_time} {vdd} {wake_time+100p} 0)\n"
     append text "xdrive_sleep source_sleep 0 0 vdrive vdrive sleep sky130_fd_sc_hd__buf_2\n"
     append text [discharge $empty_start $empty_stop]
-    append text "\n* CHECKS\n.control\n[save_line "v(sleep) v(ready) v(xmacro.xcore.vddp)"][transient 0.2n [stop_time $cycles]]"
+    append text "\n* CHECKS\n.control\n[save_line "v(sleep) v(ready) v(xmacro.xcore.vddp) v(lead)"][transient 0.2n [stop_time $cycles]]"
     append text "meas tran sleep_fall when v(sleep)=\$&half fall=1 td=[ns [edge_time 5]]\n"
     append text "meas tran ready_rise when v(ready)=\$&half rise=1 td=[ns [edge_time 5]]\n"
     append text "let ready_delay = ready_rise - sleep_fall\n"
     append text "let source_lag = sleep_fall - [expr {[edge_time 6] + 1}]e-9\n"
-    append text "* Earliest edge whose SLEEP time still lies after the discharge\n"
-    append text "let edge = ceil(([expr {$empty_stop + 1}]e-9 + ready_delay) / [expr {$::period}]e-9) * [expr {$::period}]e-9\n"
-    append text "let moved = edge + 0.1e-9 - ready_delay - source_lag\n"
+    append text "* Earliest edge whose SLEEP time lies 5 ns after the discharge, so the lead can be swept either way\n"
+    append text "let edge = ceil(([expr {$empty_stop + 6}]e-9 + ready_delay) / [expr {$::period}]e-9) * [expr {$::period}]e-9\n"
+    append text "let moved = edge + v(lead)\[0\] - ready_delay - source_lag\n"
     append text "set edge_time = \$&edge\n"
     append text "alterparam wake_time = \$&moved\n"
     append text "reset\n[transient 0.2n [stop_time $cycles]]"
@@ -339,7 +314,7 @@ proc leakage {} {
     set text [deck_head "BAZOT leakage: whole macro in power-down, clock stopped"]
     append text [drivers $cycles {} 17] [macro_instance]
     append text [discharge $asleep $empty_stop]
-    append text "\n* CHECKS\n.control\nsave v(vdd) i(vdd)\n[transient 0.2n [edge_time 24]]"
+    append text "\n* CHECKS\n.control\nsave v(vpwr) i(vdd)\n[transient 0.2n [edge_time 24]]"
     append text "meas tran current avg i(vdd) from=[ns [edge_time 21]] to=[ns [edge_time 24]]\n"
     append text "let pd_leakage_ua = -current * 1e6\n"
     append text "print pd_leakage_ua\n.endc\n.end\n"

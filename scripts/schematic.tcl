@@ -1,11 +1,4 @@
 #!/usr/bin/env tclsh
-# Types out an xschem leaf schematic from a device list (cells/NAME.cell).
-#
-# A device list holds one entry a line, with an optional reason after '#':
-#   port in|out|inout NAME ...
-#   M NAME MODEL D G S B W L [NF]          kit MOSFET
-#   X NAME CELL PIN=NET ... [POWER=NET]     kit standard cell
-# Every pin gets a net label at its own position, so the schematic needs no wires.
 
 set symbol_root [file join $::env(PDK_ROOT) sky130A libs.tech xschem]
 
@@ -82,6 +75,7 @@ proc read_cell {path} {
 }
 
 # WRITING
+# Every pin gets a net label at its own position, so the schematic needs no wires.
 proc label {x y net} {
     return "C {lab_pin.sym} $x $y 0 0 {name=l[incr ::labels] sig_type=std_logic lab=$net}\n"
 }

@@ -20,6 +20,13 @@ schematics: $(CELLS:%=cells/%.sch)
 cells/%.sch: cells/%.cell scripts/schematic.tcl
 	tclsh scripts/schematic.tcl $< $@
 
+# The decoder and the control block are regular enough to be typed out by a script.
+cells/rowdec.cell: scripts/rowdec.tcl
+	tclsh $< $@
+
+cells/control.cell: scripts/control.tcl
+	tclsh $< $@
+
 netlist: $(NETLISTS)
 
 # xschem exits 1 without a netlist when HOME has no .xschem folder.
@@ -44,9 +51,11 @@ $(DECKS:%=benches/%.sp): scripts/benches.tcl
 # Committed schematics, levels and decks must equal what their scripts type out now.
 check-generated:
 	rm -rf build/generated && mkdir -p build/generated/cells build/generated/spice build/generated/benches
+	for cell in rowdec control; do tclsh scripts/$$cell.tcl build/generated/cells/$$cell.cell || exit 1; done
 	for cell in $(CELLS); do tclsh scripts/schematic.tcl cells/$$cell.cell build/generated/cells/$$cell.sch || exit 1; done
 	tclsh scripts/levels.tcl build/generated/spice
 	tclsh scripts/benches.tcl build/generated/benches
+	for cell in rowdec control; do diff -q cells/$$cell.cell build/generated/cells/$$cell.cell || exit 1; done
 	for cell in $(CELLS); do diff -q cells/$$cell.sch build/generated/cells/$$cell.sch || exit 1; done
 	for level in $(LEVELS); do diff -q $$level build/generated/$$level || exit 1; done
 	for deck in $(DECKS); do diff -q benches/$$deck.sp build/generated/benches/$$deck.sp || exit 1; done

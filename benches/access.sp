@@ -104,7 +104,15 @@ cload15 dout15 0 10f
 
 * CHECKS
 .control
-save v(vpwr) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(clk) v(xmacro.xcore.sae) v(xmacro.xcore.xarray.bl0) v(xmacro.xcore.xarray.blb0) v(xmacro.xcore.xarray.bl1) v(xmacro.xcore.xarray.blb1) v(xmacro.xcore.xarray.bl2) v(xmacro.xcore.xarray.blb2) v(xmacro.xcore.xarray.bl3) v(xmacro.xcore.xarray.blb3) v(xmacro.xcore.xarray.bl4) v(xmacro.xcore.xarray.blb4) v(xmacro.xcore.xarray.bl5) v(xmacro.xcore.xarray.blb5) v(xmacro.xcore.xarray.bl6) v(xmacro.xcore.xarray.blb6) v(xmacro.xcore.xarray.bl7) v(xmacro.xcore.xarray.blb7) v(xmacro.xcore.xarray.bl8) v(xmacro.xcore.xarray.blb8) v(xmacro.xcore.xarray.bl9) v(xmacro.xcore.xarray.blb9) v(xmacro.xcore.xarray.bl10) v(xmacro.xcore.xarray.blb10) v(xmacro.xcore.xarray.bl11) v(xmacro.xcore.xarray.blb11) v(xmacro.xcore.xarray.bl12) v(xmacro.xcore.xarray.blb12) v(xmacro.xcore.xarray.bl13) v(xmacro.xcore.xarray.blb13) v(xmacro.xcore.xarray.bl14) v(xmacro.xcore.xarray.blb14) v(xmacro.xcore.xarray.bl15) v(xmacro.xcore.xarray.blb15)
+save v(vpwr) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4)
+save v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10)
+save v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(clk)
+save v(xmacro.xcore.sae) v(xmacro.xcore.xarray.xcolumn0.xslice.sl) v(xmacro.xcore.xarray.xcolumn0.xslice.slb) v(xmacro.xcore.xarray.xcolumn1.xslice.sl) v(xmacro.xcore.xarray.xcolumn1.xslice.slb) v(xmacro.xcore.xarray.xcolumn2.xslice.sl)
+save v(xmacro.xcore.xarray.xcolumn2.xslice.slb) v(xmacro.xcore.xarray.xcolumn3.xslice.sl) v(xmacro.xcore.xarray.xcolumn3.xslice.slb) v(xmacro.xcore.xarray.xcolumn4.xslice.sl) v(xmacro.xcore.xarray.xcolumn4.xslice.slb) v(xmacro.xcore.xarray.xcolumn5.xslice.sl)
+save v(xmacro.xcore.xarray.xcolumn5.xslice.slb) v(xmacro.xcore.xarray.xcolumn6.xslice.sl) v(xmacro.xcore.xarray.xcolumn6.xslice.slb) v(xmacro.xcore.xarray.xcolumn7.xslice.sl) v(xmacro.xcore.xarray.xcolumn7.xslice.slb) v(xmacro.xcore.xarray.xcolumn8.xslice.sl)
+save v(xmacro.xcore.xarray.xcolumn8.xslice.slb) v(xmacro.xcore.xarray.xcolumn9.xslice.sl) v(xmacro.xcore.xarray.xcolumn9.xslice.slb) v(xmacro.xcore.xarray.xcolumn10.xslice.sl) v(xmacro.xcore.xarray.xcolumn10.xslice.slb) v(xmacro.xcore.xarray.xcolumn11.xslice.sl)
+save v(xmacro.xcore.xarray.xcolumn11.xslice.slb) v(xmacro.xcore.xarray.xcolumn12.xslice.sl) v(xmacro.xcore.xarray.xcolumn12.xslice.slb) v(xmacro.xcore.xarray.xcolumn13.xslice.sl) v(xmacro.xcore.xarray.xcolumn13.xslice.slb) v(xmacro.xcore.xarray.xcolumn14.xslice.sl)
+save v(xmacro.xcore.xarray.xcolumn14.xslice.slb) v(xmacro.xcore.xarray.xcolumn15.xslice.sl) v(xmacro.xcore.xarray.xcolumn15.xslice.slb)
 tran 0.1n 80n
 meas tran supply find v(vpwr) at=20n
 let half = supply / 2
@@ -143,38 +151,38 @@ meas tran delay4_15 trig v(clk) val=$&half td=59n rise=1 targ v(dout15) val=$&ha
 compose delays values delay3_0 delay3_1 delay3_2 delay3_3 delay3_4 delay3_5 delay3_6 delay3_7 delay3_8 delay3_9 delay3_10 delay3_11 delay3_12 delay3_13 delay3_14 delay3_15 delay4_0 delay4_1 delay4_2 delay4_3 delay4_4 delay4_5 delay4_6 delay4_7 delay4_8 delay4_9 delay4_10 delay4_11 delay4_12 delay4_13 delay4_14 delay4_15
 let access_ns = vecmax(delays) * 1e9
 print access_ns
-* Split at SAE in every column on the read of word 10
-let difference = v(xmacro.xcore.xarray.bl0) - v(xmacro.xcore.xarray.blb0)
+* Split that the latch holds at SAE in every column on the read of word 10
+let difference = v(xmacro.xcore.xarray.xcolumn0.xslice.sl) - v(xmacro.xcore.xarray.xcolumn0.xslice.slb)
 meas tran split0 find difference when v(xmacro.xcore.sae)=$&half rise=1 td=50n
-let difference = v(xmacro.xcore.xarray.bl1) - v(xmacro.xcore.xarray.blb1)
+let difference = v(xmacro.xcore.xarray.xcolumn1.xslice.sl) - v(xmacro.xcore.xarray.xcolumn1.xslice.slb)
 meas tran split1 find difference when v(xmacro.xcore.sae)=$&half rise=1 td=50n
-let difference = v(xmacro.xcore.xarray.bl2) - v(xmacro.xcore.xarray.blb2)
+let difference = v(xmacro.xcore.xarray.xcolumn2.xslice.sl) - v(xmacro.xcore.xarray.xcolumn2.xslice.slb)
 meas tran split2 find difference when v(xmacro.xcore.sae)=$&half rise=1 td=50n
-let difference = v(xmacro.xcore.xarray.bl3) - v(xmacro.xcore.xarray.blb3)
+let difference = v(xmacro.xcore.xarray.xcolumn3.xslice.sl) - v(xmacro.xcore.xarray.xcolumn3.xslice.slb)
 meas tran split3 find difference when v(xmacro.xcore.sae)=$&half rise=1 td=50n
-let difference = v(xmacro.xcore.xarray.bl4) - v(xmacro.xcore.xarray.blb4)
+let difference = v(xmacro.xcore.xarray.xcolumn4.xslice.sl) - v(xmacro.xcore.xarray.xcolumn4.xslice.slb)
 meas tran split4 find difference when v(xmacro.xcore.sae)=$&half rise=1 td=50n
-let difference = v(xmacro.xcore.xarray.bl5) - v(xmacro.xcore.xarray.blb5)
+let difference = v(xmacro.xcore.xarray.xcolumn5.xslice.sl) - v(xmacro.xcore.xarray.xcolumn5.xslice.slb)
 meas tran split5 find difference when v(xmacro.xcore.sae)=$&half rise=1 td=50n
-let difference = v(xmacro.xcore.xarray.bl6) - v(xmacro.xcore.xarray.blb6)
+let difference = v(xmacro.xcore.xarray.xcolumn6.xslice.sl) - v(xmacro.xcore.xarray.xcolumn6.xslice.slb)
 meas tran split6 find difference when v(xmacro.xcore.sae)=$&half rise=1 td=50n
-let difference = v(xmacro.xcore.xarray.bl7) - v(xmacro.xcore.xarray.blb7)
+let difference = v(xmacro.xcore.xarray.xcolumn7.xslice.sl) - v(xmacro.xcore.xarray.xcolumn7.xslice.slb)
 meas tran split7 find difference when v(xmacro.xcore.sae)=$&half rise=1 td=50n
-let difference = v(xmacro.xcore.xarray.bl8) - v(xmacro.xcore.xarray.blb8)
+let difference = v(xmacro.xcore.xarray.xcolumn8.xslice.sl) - v(xmacro.xcore.xarray.xcolumn8.xslice.slb)
 meas tran split8 find difference when v(xmacro.xcore.sae)=$&half rise=1 td=50n
-let difference = v(xmacro.xcore.xarray.bl9) - v(xmacro.xcore.xarray.blb9)
+let difference = v(xmacro.xcore.xarray.xcolumn9.xslice.sl) - v(xmacro.xcore.xarray.xcolumn9.xslice.slb)
 meas tran split9 find difference when v(xmacro.xcore.sae)=$&half rise=1 td=50n
-let difference = v(xmacro.xcore.xarray.bl10) - v(xmacro.xcore.xarray.blb10)
+let difference = v(xmacro.xcore.xarray.xcolumn10.xslice.sl) - v(xmacro.xcore.xarray.xcolumn10.xslice.slb)
 meas tran split10 find difference when v(xmacro.xcore.sae)=$&half rise=1 td=50n
-let difference = v(xmacro.xcore.xarray.bl11) - v(xmacro.xcore.xarray.blb11)
+let difference = v(xmacro.xcore.xarray.xcolumn11.xslice.sl) - v(xmacro.xcore.xarray.xcolumn11.xslice.slb)
 meas tran split11 find difference when v(xmacro.xcore.sae)=$&half rise=1 td=50n
-let difference = v(xmacro.xcore.xarray.bl12) - v(xmacro.xcore.xarray.blb12)
+let difference = v(xmacro.xcore.xarray.xcolumn12.xslice.sl) - v(xmacro.xcore.xarray.xcolumn12.xslice.slb)
 meas tran split12 find difference when v(xmacro.xcore.sae)=$&half rise=1 td=50n
-let difference = v(xmacro.xcore.xarray.bl13) - v(xmacro.xcore.xarray.blb13)
+let difference = v(xmacro.xcore.xarray.xcolumn13.xslice.sl) - v(xmacro.xcore.xarray.xcolumn13.xslice.slb)
 meas tran split13 find difference when v(xmacro.xcore.sae)=$&half rise=1 td=50n
-let difference = v(xmacro.xcore.xarray.bl14) - v(xmacro.xcore.xarray.blb14)
+let difference = v(xmacro.xcore.xarray.xcolumn14.xslice.sl) - v(xmacro.xcore.xarray.xcolumn14.xslice.slb)
 meas tran split14 find difference when v(xmacro.xcore.sae)=$&half rise=1 td=50n
-let difference = v(xmacro.xcore.xarray.bl15) - v(xmacro.xcore.xarray.blb15)
+let difference = v(xmacro.xcore.xarray.xcolumn15.xslice.sl) - v(xmacro.xcore.xarray.xcolumn15.xslice.slb)
 meas tran split15 find difference when v(xmacro.xcore.sae)=$&half rise=1 td=50n
 compose splits values split0 split1 split2 split3 split4 split5 split6 split7 split8 split9 split10 split11 split12 split13 split14 split15
 let split_mv = vecmin(abs(splits)) * 1e3

@@ -104,7 +104,9 @@ cload15 dout15 0 10f
 
 * CHECKS
 .control
-save v(vpwr) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) 
+save v(vpwr) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4)
+save v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10)
+save v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 tran 0.2n 660n
 meas tran supply find v(vpwr) at=20n
 let half = supply / 2

@@ -149,7 +149,10 @@ xempty33 xmacro.xcore.xarray.blb15 empty 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 
 
 * CHECKS
 .control
-save v(vpwr) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(sleep) v(ready) v(xmacro.xcore.vddp) v(lead)
+save v(vpwr) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4)
+save v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10)
+save v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(sleep)
+save v(ready) v(xmacro.xcore.vddp) v(lead)
 tran 0.2n 150n
 meas tran supply find v(vpwr) at=20n
 let half = supply / 2

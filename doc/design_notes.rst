@@ -30,3 +30,105 @@ Simulation set-up
   about 3.9 GB, because each instance gets its own copy of the binned model.
   Six runs side by side with other work exhausted 24 GB. ``make signoff`` runs
   signoff with five jobs.
+
+Column slice
+------------
+
+- **Trim steps were uneven.** With one kit inv_1 on every code line, the most
+  significant line bounced as the latch fired, and the step from 0111 to 1000
+  was 3.0 mV against 7.2 mV elsewhere. The code line drivers now scale with the
+  bit weight.
+- **The latch nodes reset slowly.** With reset devices of 1 um the latch node
+  took 0.77 ns at ss_hot to come within 20 mV of VDDP. They are 2 um now, and
+  the fixed node load was cut to keep the trim step.
+- **The decision testbench found 33 mV instead of 50 mV.** Moving ``ISO_B`` to
+  the time at which the split reached 50 mV in a first run also moved the
+  wordline drop, which changed how the bitlines developed. The testbench now
+  takes at most six secant steps on the enable time and accepts a split of 50
+  to 53 mV at ``SAE``.
+- **The slice was a quarter of the macro's devices.** Its kit inverters on the
+  code lines held 124 transistors a slice. They are single devices of the same
+  drive now. The reach at fs_hot then fell to 39.6 mV, and the fixed node load
+  was shortened from 0.83 um to 0.72 um, which gives 42.8 mV (trimcurve at
+  fs_hot).
+- **Near its switching point the latch stays balanced for over a nanosecond.**
+  Within about 0.1 mV of the offset both latch nodes sit near 0.7 V at tt and
+  both outputs rise towards 1.7 V. The offset search samples the outputs 3 ns
+  after ``SAE`` and retries once at 12 ns, and a firing that is still undecided
+  fails the testbench rather than counting as either value.
+
+Trim step over the corners
+--------------------------
+
+The specification needs a step of at most 6.0 mV and a reach of 40 mV, so the
+step may move by only 12.5 % over the corners. A load-imbalance trim changes
+the offset by roughly (dC/C)(I/gm) of the latch pair, and I/gm follows the
+supply much more than process or temperature (5.8, 7.2 and 9.0 mV at 1.62,
+1.80 and 1.98 V in attempt 1). The attempts, each measured by bisection of the
+input split on the slice schematic without mismatch:
+
+.. list-table:: Trim step in mV (least to largest over the fifteen steps)
+   :header-rows: 1
+
+   * - Attempt
+     - tt
+     - ss_hot
+     - ff_hot
+     - fs_hot
+     - sf_cold
+     - Spread
+   * - 1. Plain imbalance, tail 4/0.15, pair 2/0.3, load to VSS
+     - 7.03-7.32
+     - 5.74-5.98
+     - 8.79-9.08
+     - 5.68-5.86
+     - 5.57-5.74
+     - 1.63
+   * - 2. Pair overdrive held low by a weak tail (1/0.15, pair 4/0.3)
+     - 4.10
+     - 3.34
+     - 5.16-5.21
+     - 3.22-3.28
+     - 3.52-3.57
+     - 1.62
+   * - 3. Units as overlap capacitors kicked by NOR2(SAE_B, code)
+     - 2.17-2.87
+     - 1.58-2.23
+     - 5.16-5.86
+     - 2.52-3.05
+     - 0.47-0.82
+     - over 7
+   * - 4. Weak tail, part of the node load bootstrapped to the tail
+     - 6.62-6.68
+     - 5.57-5.63
+     - 8.03-8.09
+     - 5.45-5.51
+     - 5.92-5.98
+     - 1.48
+
+Attempt 4 is kept. In attempt 3 the kick came late through the NOR's series
+PMOS at sf_cold. Every attempt leaves the spread near the supply ratio, so we
+expect the row to need a tail current that does not follow the supply, such as
+a bias from a replica of the latch pair. That block would be gated by ``SAE``
+and would need its own start-up row. The trim step row stays open with its best
+figure.
+
+Offset measurement and trim search
+----------------------------------
+
+- **A 20 ps step moved the offset by 1.3 mV.** At the default ``reltol`` the
+  switching point at code 4 (tt) came out at -23.24 mV against -21.90 mV with a
+  5 ps or 2 ps step. The slice decks of the offset search run with
+  ``reltol=1e-4``, which gives -21.85 mV at 20 ps.
+- **The end-of-range check flagged every column at 1111.** With ``HALF`` high
+  the refire at 1111 repeats the last trial. The refire runs with ``HALF`` low,
+  so ``CAL_FAIL`` means an offset beyond that of the end code, the same
+  definition as the reach figures. The trim controller must drop ``HALF`` for
+  this refire.
+- **The log reader let a plain error line through.** In a Tcl regular
+  expression ``\b`` is a backspace. The reader uses ``\y``, and a test case
+  holds such a line.
+- **Both latch nodes settled low at sf_cold.** With the first slice, at code
+  1111 and a 40.6 mV split, both latch nodes settled near 0.58 V and the outputs
+  never separated, so trimcurve gave no figures there. With the slice of
+  attempt 4, trimcurve at sf_cold decides at every code.

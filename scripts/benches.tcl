@@ -172,7 +172,15 @@ proc stop_time {cycles} { edge_time [llength $cycles] }
 
 proc all_bits {format} { join [lmap bit $::bits {format $format $bit}] " " }
 
-proc save_line {extra} { return "save v(vpwr) [all_bits v(dout%d)] $extra\n" }
+# ngspice accumulates save commands, so the vectors go out six to a line.
+proc save_line {extra} {
+    set vectors [concat v(vpwr) [all_bits v(dout%d)] $extra]
+    set text ""
+    for {set index 0} {$index < [llength $vectors]} {incr index 6} {
+        append text "save [join [lrange $vectors $index [expr {$index + 5}]]]\n"
+    }
+    return $text
+}
 
 # Bench-only kit devices that empty VDDP and every bitline while the headers are off, so wake starts from 0 V.
 proc discharge {start stop} {
@@ -233,16 +241,16 @@ proc access {} {
     set probes {}
     for {set column 0} {$column < 16} {incr column} {
         lappend splits "split$column"
-        lappend probes "v(xmacro.xcore.xarray.bl$column) v(xmacro.xcore.xarray.blb$column)"
+        lappend probes "v(xmacro.xcore.xarray.xcolumn$column.xslice.sl) v(xmacro.xcore.xarray.xcolumn$column.xslice.slb)"
     }
     append text "\n* CHECKS\n.control\n[save_line "v(clk) v(xmacro.xcore.sae) [join $probes]"][transient 0.1n [stop_time $cycles]]"
     append text $measures
     append text "compose delays values [join $names]\n"
     append text "let access_ns = vecmax(delays) * 1e9\n"
     append text "print access_ns\n"
-    append text "* Split at SAE in every column on the read of word 10\n"
+    append text "* Split that the latch holds at SAE in every column on the read of word 10\n"
     for {set column 0} {$column < 16} {incr column} {
-        append text "let difference = v(xmacro.xcore.xarray.bl$column) - v(xmacro.xcore.xarray.blb$column)\n"
+        append text "let difference = v(xmacro.xcore.xarray.xcolumn$column.xslice.sl) - v(xmacro.xcore.xarray.xcolumn$column.xslice.slb)\n"
         append text "meas tran split$column find difference when v(xmacro.xcore.sae)=\$&half rise=1 td=[ns [edge_time 3]]\n"
     }
     append text "compose splits values [join $splits]\n"

@@ -1,0 +1,95 @@
+#!/usr/bin/env tclsh
+
+set out [open [lindex $argv 0] w]
+puts $out "# Typed out by scripts/control.tcl; edit that script, then run it again."
+set power "VPWR=VDDP VGND=VSS VPB=VDDP VNB=VSS"
+
+proc driver {name input output pwidth pfingers nwidth nfingers reason} {
+    global out
+    puts $out "M ${name}_p pfet_01v8 $output $input VDDP VDDP $pwidth 0.15 $pfingers   # $reason"
+    puts $out "M ${name}_n nfet_01v8 $output $input VSS VSS $nwidth 0.15 $nfingers"
+}
+
+proc cell {name type pins {reason ""}} {
+    global out power
+    set line "X $name sky130_fd_sc_hd__$type $pins $power"
+    if {$reason ne ""} { append line "   # $reason" }
+    puts $out $line
+}
+
+set data {}
+set dq {}
+for {set bit 0} {$bit < 16} {incr bit} { lappend data D$bit; lappend dq DQ$bit }
+puts $out "port in CLK CE WE A0 A1 A2 A3 $data CAL_BUSY CAL_FIRE READY RST_B RBL"
+puts $out "port out AL0 AL1 AL2 AL3 $dq PRE_B ISO_B SAE WEN WLEN RWL BUSY"
+puts $out "port inout VDDP VSS"
+
+puts $out "\n# INPUT LATCHES"
+puts $out "# Every input latch stays closed from CLK rising until the cycle ends, so a short clock high phase cannot move the address or data under a running cycle."
+cell hold or2_4 "A=CLK B=RUNX X=HOLD" "closes 23 latches right after CLK rises"
+for {set bit 0} {$bit < 4} {incr bit} {
+    cell address$bit dlxtn_1 "D=A$bit GATE_N=HOLD Q=AL$bit"
+}
+for {set bit 0} {$bit < 16} {incr bit} {
+    cell data$bit dlxtn_1 "D=D$bit GATE_N=HOLD Q=DQ$bit"
+}
+
+puts $out "\n# CYCLE REQUEST"
+cell request mux2_1 "A0=CE A1=CAL_FIRE S=CAL_BUSY X=REQUEST"
+cell ready and2_1 "A=REQUEST B=READY X=GO_D"
+cell write and2b_1 "A_N=CAL_BUSY B=WE X=WRITE_D"
+cell go dlrtn_1 "D=GO_D GATE_N=HOLD RESET_B=RST_B Q=GO"
+cell write_mode dlrtn_1 "D=WRITE_D GATE_N=HOLD RESET_B=RST_B Q=WR"
+cell fire_mode dlrtn_1 "D=CAL_BUSY GATE_N=HOLD RESET_B=RST_B Q=FIRE"
+cell read_mode inv_1 "A=WR Y=RD"
+
+puts $out "\n# CLOCK EDGE PULSE"
+puts $out "# START_B is low for one delay cell after CLK rises, long enough to set the cycle latch and short against the cycle, so the chain never depends on the clock's duty."
+cell edge0 inv_1 "A=CLK Y=CLK1"
+cell edge1 dlygate4sd1_1 "A=CLK1 X=CLKDB" "sets the start pulse width"
+cell start nand3_4 "A=CLK B=CLKDB C=GO Y=START_B" "CLK on the input next to the output"
+
+puts $out "\n# CYCLE LATCH"
+cell run nand2_4 "A=START_B B=IDLE Y=RUN"
+cell idle nand3_2 "A=RUN B=RST_B C=DONE_B Y=IDLE"
+cell run_buffer buf_4 "A=RUN X=RUNX" "keeps the slow fanout off the latch node"
+
+puts $out "\n# REPLICA DETECTOR"
+cell detect inv_4 "A=RBL Y=TRIP"
+cell trip1 inv_2 "A=TRIP Y=TRIPB"
+cell trip2 inv_2 "A=TRIPB Y=TRIPBB"
+puts $out "# A write holds its wordline one short delay cell past the trip, which gives the cell time to flip at fs_hot."
+cell write_delay dlygate4sd1_1 "A=TRIP X=WRITE_TRIP"
+cell trip_select mux2_2 "A0=TRIP A1=WRITE_TRIP S=WR X=TRIPSEL"
+cell trip_wordline nor2_2 "A=FIRE B=TRIPSEL Y=TRIPW"
+puts $out "\n# WORDLINE ENABLE"
+cell wlen_gate nand2_4 "A=RUN B=TRIPW Y=WLEN_B"
+driver wlen WLEN_B WLEN 8 2 4 1 "sixteen row gates and 20 fF of wire"
+
+puts $out "\n# REPLICA WORDLINE"
+puts $out "# As many stages from RUN as WLEN and the row decoder, so RWL does not rise ahead of the array wordline."
+cell rwl0 inv_1 "A=RUNX Y=RWL1"
+cell rwl1 inv_1 "A=RWL1 Y=RWL2"
+cell rwl2 inv_1 "A=RWL2 Y=RWL_B"
+cell rwl3 inv_4 "A=RWL_B Y=RWL" "32 gates, like a wordline"
+
+puts $out "\n# SLICE DRIVERS"
+driver pre_stage RUN PRE_RUN_B 4 1 2 1 "light on the cycle latch, a seventh of the output stage"
+driver pre PRE_RUN_B PRE_B 28 7 14 7 "about 290 fF of slice gates and wire"
+cell iso_read nand2_2 "A=RUN B=RD Y=ISO_X"
+cell iso_gate nor2_4 "A=TRIP B=ISO_X Y=ISO_ON"
+driver iso ISO_ON ISO_B 16 4 8 2 "about 250 fF of slice gates and wire"
+cell sae_gate nand3_4 "A=TRIPBB B=RUNX C=RD Y=SAE_B" "two gates behind ISO_B"
+driver sae SAE_B SAE 16 4 8 2 "about 250 fF of slice gates and wire"
+cell wen_follow0 inv_1 "A=WLEN Y=WLEN_DB"
+cell wen_follow1 inv_1 "A=WLEN_DB Y=WLEN_D"
+cell wen_gate nand3_4 "A=WLEN_D B=RUNX C=WR Y=WEN_B" "follows WLEN two gates late, so WEN falls after the wordline"
+driver wen WEN_B WEN 16 4 8 2 "about 250 fF of slice gates and wire"
+
+puts $out "\n# CYCLE END"
+puts $out "# SAE is held for the two delay cells, until Q and QB have reached the output latches."
+cell hold0 dlygate4sd3_1 "A=TRIP X=TRIPD1"
+cell hold1 dlygate4sd3_1 "A=TRIPD1 X=TRIPD2"
+cell done inv_1 "A=TRIPD2 Y=DONE_B"
+cell busy or2_2 "A=RUNX B=TRIP X=BUSY"
+close $out

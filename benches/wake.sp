@@ -153,7 +153,8 @@ save v(vpwr) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4)
 save v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10)
 save v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(sleep)
 save v(ready) v(xmacro.xcore.vddp) v(lead)
-tran 0.2n 150n
+* The first run stops once READY has risen.
+tran 0.2n 110n
 meas tran supply find v(vpwr) at=20n
 let half = supply / 2
 meas tran sleep_fall when v(sleep)=$&half fall=1 td=70n

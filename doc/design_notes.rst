@@ -132,3 +132,37 @@ Offset measurement and trim search
   1111 and a 40.6 mV split, both latch nodes settled near 0.58 V and the outputs
   never separated, so trimcurve gave no figures there. With the slice of
   attempt 4, trimcurve at sf_cold decides at every code.
+
+Periphery
+---------
+
+- **No cycle started.** A start pulse of five inverters (about 0.1 ns) was
+  shorter than the set time of the cycle latch with its fanout. The pulse is an
+  inverter and a kit delay cell now, and the slow fanout hangs on a buffer
+  (``RUNX``) instead of the latch node.
+- **The isolation switches closed for only about 60 ps.** The replica
+  wordline rose 260 ps before the array wordline, the replica tripped within
+  150 ps, and ``ISO_B`` came from a slow three-input NOR. The replica wordline
+  now has as many stages as the wordline path and carries 32 gates like a
+  wordline, and ``ISO_B`` comes from the cycle latch through a NAND2 and NOR2.
+- **CLK to WLEN took 0.45 ns at ss_hot.** A NAND3 and a kit inv_4 drove about
+  100 fF. The firing mode was folded into the trip, and a NAND2 drives an own
+  P 8 / N 4 stage, which gives 0.38 ns.
+- **Kit inv_12 drivers gave 300 ps edges on ISO_B at ss_hot.** The slice
+  lines are driven by own standard-threshold stages.
+- **The replica load made a 500 mV split.** With 33 to 50 fF added on the
+  replica bitline, the latch split at ``SAE`` was 450 to 550 mV and the trip
+  0.68 ns at ss_hot. The load was removed and the replica has six cells. The
+  split is now set mostly by the gate delay from trip to ``SAE``, 222 to 444 mV
+  over the corners in the control testbench, so the replica tracks the cell
+  current only weakly. It stays above the 100 mV target.
+- **The write wordline had 150 ps of margin at fs_hot, and WEN fell before
+  the wordline.** Writes now hold the wordline one delay cell past the trip,
+  and ``WEN`` follows ``WLEN`` two gates late, which leaves 0.31 ns or more.
+- **Larger ISO_B and SAE drivers broke the read.** At 28/14 um their gates
+  starved the NOR2 pre-driver, ``ISO_B`` closed late and the split fell to
+  85 mV at ss_hot. Only ``PRE_B`` (about 290 fF) got a tapered stage.
+- **A clamp cannot hold a driven row.** With ``CLAMP`` high and the decoder
+  driving a row, the wordline sits at 0.84 to 1.10 V. The sequencer therefore
+  holds control in reset (``RST_B`` low, so ``WLEN`` stays low) until VDDP is
+  sensed up.

@@ -281,7 +281,9 @@ proc wake {} {
     append text "vsource_sleep source_sleep 0 pwl(0 0 [ns [expr {[edge_time 3] - 5}]] 0 [ns [expr {[edge_time 3] - 5 + $::edge}]] {vdd} {wake_time} {vdd} {wake_time+100p} 0)\n"
     append text "xdrive_sleep source_sleep 0 0 vdrive vdrive sleep sky130_fd_sc_hd__buf_2\n"
     append text [discharge $empty_start $empty_stop]
-    append text "\n* CHECKS\n.control\n[save_line "v(sleep) v(ready) v(xmacro.xcore.vddp) v(lead)"][transient 0.2n [stop_time $cycles]]"
+    append text "\n* CHECKS\n.control\n[save_line "v(sleep) v(ready) v(xmacro.xcore.vddp) v(lead)"]"
+    append text "* The first run stops once READY has risen.\n"
+    append text "[transient 0.2n [edge_time 9]]"
     append text "meas tran sleep_fall when v(sleep)=\$&half fall=1 td=[ns [edge_time 5]]\n"
     append text "meas tran ready_rise when v(ready)=\$&half rise=1 td=[ns [edge_time 5]]\n"
     append text "let ready_delay = ready_rise - sleep_fall\n"

@@ -7,7 +7,7 @@ CONFIG := signoff/bazot.toml
 CORNER ?= tt
 JOBS ?= 5
 
-.PHONY: all netlist schematics generated check-generated test tcltest signoff wake-phases crossings clean
+.PHONY: all netlist schematics generated check-generated test tcltest signoff wake-phases sleepcut-corners crossings clean
 .DELETE_ON_ERROR:
 
 all: netlist
@@ -78,6 +78,10 @@ signoff: netlist
 wake-phases: netlist
 	signoff sim $(CONFIG) wake --corner $(CORNER) --at edge_lead=-2n,-0.5n,-0.1n,0.1n,0.5n,2n,5n \
 	    --out build/signoff/make-wake-phases
+
+# Power-down during a cycle at every locked corner; CI runs it at two.
+sleepcut-corners: netlist
+	signoff sim $(CONFIG) sleepcut --corner tt,ss_hot,ff_hot,fs_hot,sf_cold --out build/signoff/make-sleepcut
 
 # The shortest slice bench at the crossings that the ranges allow beyond the locked corners.
 crossings: netlist

@@ -5,6 +5,10 @@ BAZOT read power: reads at 100 MHz with all sixteen outputs toggling
 .include spice/core.spice
 .include spice/macro.spice
 
+* SIMULATION
+* A device whose terminals have not moved keeps its last evaluation; this saves about a sixth of a macro run.
+.option bypass=1
+
 * SUPPLIES
 * The macro and the testbench drivers have their own sources, so the macro's current is measured alone.
 * The supply node is not named vdd: ngspice 45 replaces such a node on the core's long instance line.

@@ -13,6 +13,17 @@ Simulation set-up
   26,000 equations. We run KLU (``[spice] options`` in the configuration) and
   let the macro decks take 0.1 ns or 0.2 ns steps, with ngspice's own error
   control placing the edges. The same 60 ns then took 55 s.
+- **The march ran 27 min at sf_cold.** About nine Newton iterations per
+  time point at -40 C (six at tt) and 15 to 19 ms per iteration, nearly all of
+  it device evaluation, made the march 16 min at tt and 27 min at sf_cold with
+  five runs side by side. An 80 ns slice at sf_cold took 155 s of analysis.
+  ngspice's device bypass (``.option bypass=1``), which keeps the last
+  evaluation of a device whose terminals have not moved, cut that to 129 s,
+  and a 60-stage kit inverter chain gave the same edges within 1 ps with it.
+  Every whole-macro deck now sets it. Twice the default ``reltol`` with steps
+  of up to 1 ns cut the slice to 105 s, but the march then lost whole cycles
+  at tt, because single 0.2 ns steps crossed the clock edge and the start
+  pulse. The macro decks therefore keep the default tolerances.
 - **Every macro deck ran its transient twice.** Under ``ngspice -b`` a dot
   analysis runs in batch and a ``run`` in the control block runs it again. The
   macro decks start the transient from the control block and hold no dot
@@ -158,7 +169,17 @@ Periphery
   current only weakly. It stays above the 100 mV target.
 - **The write wordline had 150 ps of margin at fs_hot, and WEN fell before
   the wordline.** Writes now hold the wordline one delay cell past the trip,
-  and ``WEN`` follows ``WLEN`` two gates late, which leaves 0.31 ns or more.
+  and ``WEN`` then followed ``WLEN`` two gates late, which left 0.31 ns or more.
+- **Writes of a 0 over a 1 failed at sf_cold.** The march testbench read 120
+  bits wrong at sf_cold, every one a 1 that should have been overwritten by a
+  0. ``WEN`` followed ``WLEN`` and rose 0.3 ns after the wordline. In that
+  time the cell, with fast NMOS at -40 C, pulled the bitline on its 0 side
+  from 1.62 V to 0.25 V. When ``WEN`` opened, that bitline dragged the write
+  driver's high side (held by a 1 um PMOS) down, the second driver inverter
+  flipped, and the driver wrote a 1. ``WEN`` now starts from the cycle latch
+  with as many stages as the wordline, so both bitlines are driven when the
+  row opens, and a delay cell on the trip holds it until after the wordline
+  falls. A short write-over sequence at sf_cold then read back without error.
 - **Larger ISO_B and SAE drivers broke the read.** At 28/14 um their gates
   starved the NOR2 pre-driver, ``ISO_B`` closed late and the split fell to
   85 mV at ss_hot. Only ``PRE_B`` (about 290 fF) got a tapered stage.

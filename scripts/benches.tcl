@@ -77,6 +77,9 @@ proc clock_pwl {count {stop -1}} {
 proc deck_head {title} {
     set text "$title\n* Typed out by scripts/benches.tcl; edit that script, then run it again.\n"
     foreach level $::levels { append text ".include $level\n" }
+    append text "\n* SIMULATION\n"
+    append text "* A device whose terminals have not moved keeps its last evaluation; this saves about a sixth of a macro run.\n"
+    append text ".option bypass=1\n"
     append text "\n* SUPPLIES\n"
     append text "* The macro and the testbench drivers have their own sources, so the macro's current is measured alone.\n"
     append text "* The supply node is not named vdd: ngspice 45 replaces such a node on the core's long instance line.\n"

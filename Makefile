@@ -76,17 +76,17 @@ signoff: netlist
 # LONGER RUNS, NOT IN CI
 # Wake with the ignored clock edge at several leads before READY; a negative lead puts the edge after READY.
 wake-phases: netlist
-	signoff sim $(CONFIG) wake --corner $(CORNER) --at edge_lead=-2n,-0.5n,-0.1n,0.1n,0.5n,2n,5n \
+	signoff sim $(CONFIG) wake -j $(JOBS) --corner $(CORNER) --at edge_lead=-2n,-0.5n,-0.1n,0.1n,0.5n,2n,5n \
 	    --out build/signoff/make-wake-phases
 
-# Power-down during a cycle at every locked corner; CI runs it at two.
+# Power-down during a cycle at every locked corner; CI runs it at ss_hot.
 sleepcut-corners: netlist
-	signoff sim $(CONFIG) sleepcut --corner tt,ss_hot,ff_hot,fs_hot,sf_cold --out build/signoff/make-sleepcut
+	signoff sim $(CONFIG) sleepcut -j $(JOBS) --corner tt,ss_hot,ff_hot,fs_hot,sf_cold --out build/signoff/make-sleepcut
 
-# The shortest slice bench at the crossings that the ranges allow beyond the locked corners.
+# The shortest slice and macro benches at the crossings that the ranges allow beyond the locked corners.
 crossings: netlist
-	signoff sim $(CONFIG) decision --corner ss_hot,fs_hot --at temp=-40 --out build/signoff/make-crossings-cold
-	signoff sim $(CONFIG) decision --corner ff_hot --at vdd=1.62 --out build/signoff/make-crossings-low
+	signoff sim $(CONFIG) decision access -j 3 --corner ss_hot,fs_hot --at temp=-40 --out build/signoff/make-crossings-cold
+	signoff sim $(CONFIG) decision access -j 3 --corner ff_hot --at vdd=1.62 --out build/signoff/make-crossings-low
 
 clean:
 	rm -rf build

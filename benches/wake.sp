@@ -158,7 +158,7 @@ save v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10)
 save v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(sleep)
 save v(ready) v(xmacro.xcore.vddp) v(lead)
 * The first run stops once READY has risen.
-tran 0.2n 110n
+tran 0.2n 100n
 meas tran supply find v(vpwr) at=20n
 let half = supply / 2
 meas tran sleep_fall when v(sleep)=$&half fall=1 td=70n
@@ -170,8 +170,9 @@ let edge = ceil((83.0e-9 + ready_delay) / 10.0e-9) * 10.0e-9
 let moved = edge + v(lead)[0] - ready_delay - source_lag
 set edge_time = $&edge
 alterparam wake_time = $&moved
+* The accepted edge comes one period after the ignored one, so two more periods cover the first read.
 reset
-tran 0.2n 150n
+tran 0.2n 120n
 meas tran supply find v(vpwr) at=20n
 let half = supply / 2
 let edge = $edge_time

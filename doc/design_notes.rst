@@ -23,7 +23,10 @@ Simulation set-up
   Every whole-macro deck now sets it. Twice the default ``reltol`` with steps
   of up to 1 ns cut the slice to 105 s, but the march then lost whole cycles
   at tt, because single 0.2 ns steps crossed the clock edge and the start
-  pulse. The macro decks therefore keep the default tolerances.
+  pulse. The macro decks therefore keep the default tolerances. With bypass
+  the march took 926 s of one core alone at sf_cold (``signoff sim`` on commit
+  875e9b8), still above the 15 min budget, and 618 to 688 s at the other
+  corners in the full signoff run.
 - **Every macro deck ran its transient twice.** Under ``ngspice -b`` a dot
   analysis runs in batch and a ``run`` in the control block runs it again. The
   macro decks start the transient from the control block and hold no dot
@@ -117,7 +120,11 @@ input split on the slice schematic without mismatch:
      - 5.92-5.98
      - 1.48
 
-Attempt 4 is kept. In attempt 3 the kick came late through the NOR's series
+Attempt 4 is kept, with a larger fixed load on both latch nodes that lifts
+the reach at fs_hot above 40 mV. As built, the trimcurve testbench (bisection
+resolution 0.39 mV) gives a largest step of 7.03, 5.86, 8.59, 5.86 and
+6.25 mV at tt, ss_hot, ff_hot, fs_hot and sf_cold, a spread of 1.47, in the
+signoff run on commit 875e9b8. In attempt 3 the kick came late through the NOR's series
 PMOS at sf_cold. Every attempt leaves the spread near the supply ratio, so we
 expect the row to need a tail current that does not follow the supply, such as
 a bias from a replica of the latch pair. That block would be gated by ``SAE``
@@ -187,3 +194,23 @@ Periphery
   driving a row, the wordline sits at 0.84 to 1.10 V. The sequencer therefore
   holds control in reset (``RST_B`` low, so ``WLEN`` stays low) until VDDP is
   sensed up.
+
+Runs outside CI
+---------------
+
+These runs were made once, outside CI, on the circuits of commit 875e9b8 with
+the make target named. None of them found a failure.
+
+- ``make crossings``: the decision and access testbenches at ss and fs at
+  -40 C and at ff, 105 C and 1.62 V. Access was 2.28, 1.75 and 1.47 ns,
+  decision 0.41, 0.36 and 0.32 ns, the latch split at ``SAE`` at least
+  307 mV and the lowest bitline at least 1310 mV.
+- ``make sleepcut-corners`` (run as ``signoff sim`` at tt, ff_hot and fs_hot,
+  with ss_hot and sf_cold from the full signoff run): no wrong bit at any of
+  the five corners.
+- ``make wake-phases`` at tt: the first correct read came 6.19, 4.70 and
+  4.30 ns after ``SLEEP`` fell with the clock edge 1.97, 0.55 and 0.15 ns
+  after ``READY``, and 14.10, 13.70, 12.20 and 9.20 ns with the edge 0.10,
+  0.55, 2.12 and 5.03 ns before it. The edge 0.1 ns before ``READY`` is the
+  worst phase, as the wake testbench assumes. VDDP at wake stayed at or
+  below 35 mV.

@@ -286,7 +286,7 @@ proc wake {} {
     append text [discharge $empty_start $empty_stop]
     append text "\n* CHECKS\n.control\n[save_line "v(sleep) v(ready) v(xmacro.xcore.vddp) v(lead)"]"
     append text "* The first run stops once READY has risen.\n"
-    append text "[transient 0.2n [edge_time 9]]"
+    append text "[transient 0.2n [edge_time 8]]"
     append text "meas tran sleep_fall when v(sleep)=\$&half fall=1 td=[ns [edge_time 5]]\n"
     append text "meas tran ready_rise when v(ready)=\$&half rise=1 td=[ns [edge_time 5]]\n"
     append text "let ready_delay = ready_rise - sleep_fall\n"
@@ -296,7 +296,8 @@ proc wake {} {
     append text "let moved = edge + v(lead)\[0\] - ready_delay - source_lag\n"
     append text "set edge_time = \$&edge\n"
     append text "alterparam wake_time = \$&moved\n"
-    append text "reset\n[transient 0.2n [stop_time $cycles]]"
+    append text "* The accepted edge comes one period after the ignored one, so two more periods cover the first read.\n"
+    append text "reset\n[transient 0.2n [edge_time 10]]"
     append text "let edge = \$edge_time\n"
     append text "meas tran sleep_fall when v(sleep)=\$&half fall=1 td=[ns [edge_time 5]]\n"
     append text "meas tran ready_rise when v(ready)=\$&half rise=1 td=[ns [edge_time 5]]\n"

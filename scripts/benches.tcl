@@ -287,8 +287,9 @@ proc wake {} {
     append text "\n* CHECKS\n.control\n[save_line "v(sleep) v(ready) v(xmacro.xcore.vddp) v(lead)"]"
     append text "* The first run stops once READY has risen.\n"
     append text "[transient 0.2n [edge_time 8]]"
-    append text "meas tran sleep_fall when v(sleep)=\$&half fall=1 td=[ns [edge_time 5]]\n"
-    append text "meas tran ready_rise when v(ready)=\$&half rise=1 td=[ns [edge_time 5]]\n"
+    set wake_edges "meas tran sleep_fall when v(sleep)=\$&half fall=1 td=[ns [edge_time 5]]\n"
+    append wake_edges "meas tran ready_rise when v(ready)=\$&half rise=1 td=[ns [edge_time 5]]\n"
+    append text $wake_edges
     append text "let ready_delay = ready_rise - sleep_fall\n"
     append text "let source_lag = sleep_fall - [expr {[edge_time 6] + 1}]e-9\n"
     append text "* Earliest edge whose SLEEP time lies 5 ns after the discharge, so the lead can be swept either way\n"
@@ -299,8 +300,7 @@ proc wake {} {
     append text "* The accepted edge comes one period after the ignored one, so two more periods cover the first read.\n"
     append text "reset\n[transient 0.2n [edge_time 10]]"
     append text "let edge = \$edge_time\n"
-    append text "meas tran sleep_fall when v(sleep)=\$&half fall=1 td=[ns [edge_time 5]]\n"
-    append text "meas tran ready_rise when v(ready)=\$&half rise=1 td=[ns [edge_time 5]]\n"
+    append text $wake_edges
     append text "meas tran vddp_wake find v(xmacro.xcore.vddp) at=\$&sleep_fall\n"
     set names {}
     for {set bit 0} {$bit < 16} {incr bit} {

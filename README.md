@@ -71,6 +71,11 @@ Project rows, set by the plan and its reviews:
 In the wake run at sf_cold the ignored clock edge came 26 ps after READY crossed half supply and was still
 ignored, so the first read followed the next edge as in the other corners.
 
+Not run yet: no layout is drawn, so there is no DRC, LVS or extracted simulation of the column slice, and the
+rows that the specification sets on the extracted slice are judged on its schematic. The real-number model and
+the trim controller are not built, so there is no model comparison, logic bench, reset test or flow run. The
+mismatch run of the trim search is made at tt only, as the specification's rows ask.
+
 ## Building and testing
 
 ```

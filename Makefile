@@ -1,4 +1,6 @@
-CELLS := bitcell colslice replica rowdec control sequencer header doutlatch
+DRAWN := bitcell colslice
+TYPED := replica rowdec control sequencer header doutlatch
+CELLS := $(DRAWN) $(TYPED)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LEVELS := spice/array.spice spice/core.spice spice/macro.spice
@@ -7,7 +9,7 @@ CONFIG := signoff/bazot.toml
 CORNER ?= tt
 JOBS ?= 5
 
-.PHONY: all netlist schematics generated check-generated test tcltest signoff wake-phases sleepcut-corners crossings clean
+.PHONY: all netlist schematics generated check-generated layout layout-png test tcltest signoff wake-phases sleepcut-corners trim-corners crossings clean
 .DELETE_ON_ERROR:
 
 all: netlist
@@ -15,9 +17,10 @@ all: netlist
 	signoff sim $(CONFIG) access --corner $(CORNER) --out build/signoff/make-access
 
 # SCHEMATICS AND NETLISTS
-schematics: $(CELLS:%=cells/%.sch)
+# The bit cell and the column slice are drawn by hand, the other cells are typed out from their device lists.
+schematics: $(TYPED:%=cells/%.sch)
 
-cells/%.sch: cells/%.cell scripts/schematic.tcl
+$(TYPED:%=cells/%.sch): cells/%.sch: cells/%.cell scripts/schematic.tcl
 	tclsh scripts/schematic.tcl $< $@
 
 # The decoder and the control block are regular enough to be typed out by a script.
@@ -52,16 +55,27 @@ $(DECKS:%=benches/%.sp): scripts/benches.tcl
 check-generated:
 	rm -rf build/generated && mkdir -p build/generated/cells build/generated/spice build/generated/benches
 	for cell in rowdec control; do tclsh scripts/$$cell.tcl build/generated/cells/$$cell.cell || exit 1; done
-	for cell in $(CELLS); do tclsh scripts/schematic.tcl cells/$$cell.cell build/generated/cells/$$cell.sch || exit 1; done
+	for cell in $(TYPED); do tclsh scripts/schematic.tcl cells/$$cell.cell build/generated/cells/$$cell.sch || exit 1; done
 	tclsh scripts/levels.tcl build/generated/spice
 	tclsh scripts/benches.tcl build/generated/benches
 	for cell in rowdec control; do diff -q cells/$$cell.cell build/generated/cells/$$cell.cell || exit 1; done
-	for cell in $(CELLS); do diff -q cells/$$cell.sch build/generated/cells/$$cell.sch || exit 1; done
+	for cell in $(TYPED); do diff -q cells/$$cell.sch build/generated/cells/$$cell.sch || exit 1; done
 	for level in $(LEVELS); do diff -q $$level build/generated/$$level || exit 1; done
 	for deck in $(DECKS); do diff -q benches/$$deck.sp build/generated/benches/$$deck.sp || exit 1; done
 
+# LAYOUT
+# Magic draws the slice and its tile of sixteen in about a second, so the layout is always redrawn.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/colslice.tcl
+	test -s build/layout/colslice.gds -a -s build/layout/colslice_tile.gds
+
+layout-png: layout
+	$(PYTHON_EXE) scripts/slice_png.py build/layout/colslice.gds doc/colslice.png
+
 # TESTS
-test: netlist check-generated tcltest signoff
+test: netlist layout check-generated tcltest signoff
 
 tcltest:
 	tclsh tests/all.tcl
@@ -83,10 +97,19 @@ wake-phases: netlist
 sleepcut-corners: netlist
 	signoff sim $(CONFIG) sleepcut -j $(JOBS) --corner tt,ss_hot,ff_hot,fs_hot,sf_cold --out build/signoff/make-sleepcut
 
-# The shortest slice and macro benches at the crossings that the ranges allow beyond the locked corners.
+# The trim search with its 30 mismatch samples at every locked corner; CI runs ff_hot, where the step is largest.
+trim-corners: netlist
+	signoff sim $(CONFIG) trim -j $(JOBS) --samples 30 --corner tt,ss_hot,ff_hot,fs_hot,sf_cold --out build/signoff/make-trim-corners
+
+# The shortest slice and macro benches at the crossings that the ranges allow beyond the locked corners,
+# and wake at ss and -40 C, where the hvt headers are weakest. The corners with passives opposite the
+# transistors are in benches/crossings.toml, outside signoff/ so that CI does not run them.
 crossings: netlist
 	signoff sim $(CONFIG) decision access -j 3 --corner ss_hot,fs_hot --at temp=-40 --out build/signoff/make-crossings-cold
 	signoff sim $(CONFIG) decision access -j 3 --corner ff_hot --at vdd=1.62 --out build/signoff/make-crossings-low
+	signoff sim benches/crossings.toml decision access -j 2 --corner ss_hot_rc_low,ff_hot_rc_high \
+	    --out build/signoff/make-crossings-passives
+	signoff sim $(CONFIG) wake --corner ss_hot --at temp=-40 --out build/signoff/make-crossings-wake
 
 clean:
 	rm -rf build

@@ -16,7 +16,7 @@ vdd vpwr 0 pwl(0 0 2n {vdd})
 vdrive vdrive 0 pwl(0 0 2n {vdd})
 
 * INPUT DRIVERS
-vsource_clk source_clk 0 pulse(0 {vdd} 0 0.1n 0.1n 4.9n 10n)
+vsource_clk source_clk 0 pulse(0 {vdd} 0n 0.1n 0.1n 4.9n 10n)
 xdrive_clk source_clk 0 0 vdrive vdrive clk sky130_fd_sc_hd__buf_2
 vsource_ce source_ce 0 pwl(0 0 15n 0 15.1n {vdd} 65n {vdd} 65.1n 0)
 xdrive_ce source_ce 0 0 vdrive vdrive ce sky130_fd_sc_hd__buf_2
@@ -111,12 +111,17 @@ cload15 dout15 0 10f
 save v(vpwr) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4)
 save v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10)
 save v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(clk)
-save v(xmacro.xcore.sae) v(xmacro.xcore.xarray.xcolumn0.xslice.sl) v(xmacro.xcore.xarray.xcolumn0.xslice.slb) v(xmacro.xcore.xarray.xcolumn1.xslice.sl) v(xmacro.xcore.xarray.xcolumn1.xslice.slb) v(xmacro.xcore.xarray.xcolumn2.xslice.sl)
-save v(xmacro.xcore.xarray.xcolumn2.xslice.slb) v(xmacro.xcore.xarray.xcolumn3.xslice.sl) v(xmacro.xcore.xarray.xcolumn3.xslice.slb) v(xmacro.xcore.xarray.xcolumn4.xslice.sl) v(xmacro.xcore.xarray.xcolumn4.xslice.slb) v(xmacro.xcore.xarray.xcolumn5.xslice.sl)
-save v(xmacro.xcore.xarray.xcolumn5.xslice.slb) v(xmacro.xcore.xarray.xcolumn6.xslice.sl) v(xmacro.xcore.xarray.xcolumn6.xslice.slb) v(xmacro.xcore.xarray.xcolumn7.xslice.sl) v(xmacro.xcore.xarray.xcolumn7.xslice.slb) v(xmacro.xcore.xarray.xcolumn8.xslice.sl)
-save v(xmacro.xcore.xarray.xcolumn8.xslice.slb) v(xmacro.xcore.xarray.xcolumn9.xslice.sl) v(xmacro.xcore.xarray.xcolumn9.xslice.slb) v(xmacro.xcore.xarray.xcolumn10.xslice.sl) v(xmacro.xcore.xarray.xcolumn10.xslice.slb) v(xmacro.xcore.xarray.xcolumn11.xslice.sl)
-save v(xmacro.xcore.xarray.xcolumn11.xslice.slb) v(xmacro.xcore.xarray.xcolumn12.xslice.sl) v(xmacro.xcore.xarray.xcolumn12.xslice.slb) v(xmacro.xcore.xarray.xcolumn13.xslice.sl) v(xmacro.xcore.xarray.xcolumn13.xslice.slb) v(xmacro.xcore.xarray.xcolumn14.xslice.sl)
-save v(xmacro.xcore.xarray.xcolumn14.xslice.slb) v(xmacro.xcore.xarray.xcolumn15.xslice.sl) v(xmacro.xcore.xarray.xcolumn15.xslice.slb)
+save v(xmacro.xcore.sae) v(xmacro.xcore.xarray.xcolumn0.xslice.sl) v(xmacro.xcore.xarray.xcolumn0.xslice.slb) v(xmacro.xcore.xarray.bl0) v(xmacro.xcore.xarray.blb0) v(xmacro.xcore.xarray.xcolumn1.xslice.sl)
+save v(xmacro.xcore.xarray.xcolumn1.xslice.slb) v(xmacro.xcore.xarray.bl1) v(xmacro.xcore.xarray.blb1) v(xmacro.xcore.xarray.xcolumn2.xslice.sl) v(xmacro.xcore.xarray.xcolumn2.xslice.slb) v(xmacro.xcore.xarray.bl2)
+save v(xmacro.xcore.xarray.blb2) v(xmacro.xcore.xarray.xcolumn3.xslice.sl) v(xmacro.xcore.xarray.xcolumn3.xslice.slb) v(xmacro.xcore.xarray.bl3) v(xmacro.xcore.xarray.blb3) v(xmacro.xcore.xarray.xcolumn4.xslice.sl)
+save v(xmacro.xcore.xarray.xcolumn4.xslice.slb) v(xmacro.xcore.xarray.bl4) v(xmacro.xcore.xarray.blb4) v(xmacro.xcore.xarray.xcolumn5.xslice.sl) v(xmacro.xcore.xarray.xcolumn5.xslice.slb) v(xmacro.xcore.xarray.bl5)
+save v(xmacro.xcore.xarray.blb5) v(xmacro.xcore.xarray.xcolumn6.xslice.sl) v(xmacro.xcore.xarray.xcolumn6.xslice.slb) v(xmacro.xcore.xarray.bl6) v(xmacro.xcore.xarray.blb6) v(xmacro.xcore.xarray.xcolumn7.xslice.sl)
+save v(xmacro.xcore.xarray.xcolumn7.xslice.slb) v(xmacro.xcore.xarray.bl7) v(xmacro.xcore.xarray.blb7) v(xmacro.xcore.xarray.xcolumn8.xslice.sl) v(xmacro.xcore.xarray.xcolumn8.xslice.slb) v(xmacro.xcore.xarray.bl8)
+save v(xmacro.xcore.xarray.blb8) v(xmacro.xcore.xarray.xcolumn9.xslice.sl) v(xmacro.xcore.xarray.xcolumn9.xslice.slb) v(xmacro.xcore.xarray.bl9) v(xmacro.xcore.xarray.blb9) v(xmacro.xcore.xarray.xcolumn10.xslice.sl)
+save v(xmacro.xcore.xarray.xcolumn10.xslice.slb) v(xmacro.xcore.xarray.bl10) v(xmacro.xcore.xarray.blb10) v(xmacro.xcore.xarray.xcolumn11.xslice.sl) v(xmacro.xcore.xarray.xcolumn11.xslice.slb) v(xmacro.xcore.xarray.bl11)
+save v(xmacro.xcore.xarray.blb11) v(xmacro.xcore.xarray.xcolumn12.xslice.sl) v(xmacro.xcore.xarray.xcolumn12.xslice.slb) v(xmacro.xcore.xarray.bl12) v(xmacro.xcore.xarray.blb12) v(xmacro.xcore.xarray.xcolumn13.xslice.sl)
+save v(xmacro.xcore.xarray.xcolumn13.xslice.slb) v(xmacro.xcore.xarray.bl13) v(xmacro.xcore.xarray.blb13) v(xmacro.xcore.xarray.xcolumn14.xslice.sl) v(xmacro.xcore.xarray.xcolumn14.xslice.slb) v(xmacro.xcore.xarray.bl14)
+save v(xmacro.xcore.xarray.blb14) v(xmacro.xcore.xarray.xcolumn15.xslice.sl) v(xmacro.xcore.xarray.xcolumn15.xslice.slb) v(xmacro.xcore.xarray.bl15) v(xmacro.xcore.xarray.blb15)
 tran 0.1n 80n
 meas tran supply find v(vpwr) at=20n
 let half = supply / 2
@@ -191,5 +196,41 @@ meas tran split15 find difference when v(xmacro.xcore.sae)=$&half rise=1 td=50n
 compose splits values split0 split1 split2 split3 split4 split5 split6 split7 split8 split9 split10 split11 split12 split13 split14 split15
 let split_mv = vecmin(abs(splits)) * 1e3
 print split_mv
+* Lowest bitline over the three reads, as a share of the supply
+meas tran low_bl0 min v(xmacro.xcore.xarray.bl0) from=40n to=70n
+meas tran low_blb0 min v(xmacro.xcore.xarray.blb0) from=40n to=70n
+meas tran low_bl1 min v(xmacro.xcore.xarray.bl1) from=40n to=70n
+meas tran low_blb1 min v(xmacro.xcore.xarray.blb1) from=40n to=70n
+meas tran low_bl2 min v(xmacro.xcore.xarray.bl2) from=40n to=70n
+meas tran low_blb2 min v(xmacro.xcore.xarray.blb2) from=40n to=70n
+meas tran low_bl3 min v(xmacro.xcore.xarray.bl3) from=40n to=70n
+meas tran low_blb3 min v(xmacro.xcore.xarray.blb3) from=40n to=70n
+meas tran low_bl4 min v(xmacro.xcore.xarray.bl4) from=40n to=70n
+meas tran low_blb4 min v(xmacro.xcore.xarray.blb4) from=40n to=70n
+meas tran low_bl5 min v(xmacro.xcore.xarray.bl5) from=40n to=70n
+meas tran low_blb5 min v(xmacro.xcore.xarray.blb5) from=40n to=70n
+meas tran low_bl6 min v(xmacro.xcore.xarray.bl6) from=40n to=70n
+meas tran low_blb6 min v(xmacro.xcore.xarray.blb6) from=40n to=70n
+meas tran low_bl7 min v(xmacro.xcore.xarray.bl7) from=40n to=70n
+meas tran low_blb7 min v(xmacro.xcore.xarray.blb7) from=40n to=70n
+meas tran low_bl8 min v(xmacro.xcore.xarray.bl8) from=40n to=70n
+meas tran low_blb8 min v(xmacro.xcore.xarray.blb8) from=40n to=70n
+meas tran low_bl9 min v(xmacro.xcore.xarray.bl9) from=40n to=70n
+meas tran low_blb9 min v(xmacro.xcore.xarray.blb9) from=40n to=70n
+meas tran low_bl10 min v(xmacro.xcore.xarray.bl10) from=40n to=70n
+meas tran low_blb10 min v(xmacro.xcore.xarray.blb10) from=40n to=70n
+meas tran low_bl11 min v(xmacro.xcore.xarray.bl11) from=40n to=70n
+meas tran low_blb11 min v(xmacro.xcore.xarray.blb11) from=40n to=70n
+meas tran low_bl12 min v(xmacro.xcore.xarray.bl12) from=40n to=70n
+meas tran low_blb12 min v(xmacro.xcore.xarray.blb12) from=40n to=70n
+meas tran low_bl13 min v(xmacro.xcore.xarray.bl13) from=40n to=70n
+meas tran low_blb13 min v(xmacro.xcore.xarray.blb13) from=40n to=70n
+meas tran low_bl14 min v(xmacro.xcore.xarray.bl14) from=40n to=70n
+meas tran low_blb14 min v(xmacro.xcore.xarray.blb14) from=40n to=70n
+meas tran low_bl15 min v(xmacro.xcore.xarray.bl15) from=40n to=70n
+meas tran low_blb15 min v(xmacro.xcore.xarray.blb15) from=40n to=70n
+compose lows values low_bl0 low_blb0 low_bl1 low_blb1 low_bl2 low_blb2 low_bl3 low_blb3 low_bl4 low_blb4 low_bl5 low_blb5 low_bl6 low_blb6 low_bl7 low_blb7 low_bl8 low_blb8 low_bl9 low_blb9 low_bl10 low_blb10 low_bl11 low_blb11 low_bl12 low_blb12 low_bl13 low_blb13 low_bl14 low_blb14 low_bl15 low_blb15
+let read_bitline_pct = vecmin(lows) / supply * 100
+print read_bitline_pct
 .endc
 .end

@@ -16,7 +16,7 @@ vdd vpwr 0 pwl(0 0 2n {vdd})
 vdrive vdrive 0 pwl(0 0 2n {vdd})
 
 * INPUT DRIVERS
-vsource_clk source_clk 0 pulse(0 {vdd} 0 0.1n 0.1n 4.9n 10n)
+vsource_clk source_clk 0 pulse(0 {vdd} 0n 0.1n 0.1n 4.9n 10n)
 xdrive_clk source_clk 0 0 vdrive vdrive clk sky130_fd_sc_hd__buf_2
 vsource_ce source_ce 0 pwl(0 0 15n 0 15.1n {vdd} 35n {vdd} 35.1n 0 55n 0 55.1n {vdd} 85n {vdd} 85.1n 0)
 xdrive_ce source_ce 0 0 vdrive vdrive ce sky130_fd_sc_hd__buf_2

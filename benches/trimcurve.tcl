@@ -3,7 +3,7 @@ source [file join $root scripts offset.tcl]
 
 set span_mv 100.0                ;# bisection range is plus and minus this
 set drop_mv 50.0                 ;# read common mode below the precharge level
-set resolution_mv 0.5
+set resolution_mv 0.1                ;# the mid trim offset is held to 0.6 mV
 
 proc decide_codes {config drop codes splits} {
     set decisions {}

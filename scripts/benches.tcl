@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 
 set period 10.0       ;# ns, 100 MHz
+set march_period 6.0  ;# ns, the minimum cycle with margin: at 5 ns sf_cold reads wrong bits
 set first_edge 20.0   ;# ns, after power-up and reset
 set edge 0.1          ;# ns, input edges
 set levels {spice/column.spice spice/array.spice spice/core.spice spice/macro.spice}
@@ -62,7 +63,8 @@ proc pwl {points} {
 proc clock_pwl {count {stop -1}} {
     set half [expr {$::period / 2}]
     if {$stop < 0} {
-        return "pulse(0 {vdd} 0 [ns $::edge] [ns $::edge] [ns [expr {$half - $::edge}]] [ns $::period])"
+        set delay [expr {fmod($::first_edge, $::period)}]
+        return "pulse(0 {vdd} [ns $delay] [ns $::edge] [ns $::edge] [ns [expr {$half - $::edge}]] [ns $::period])"
     }
     set points {}
     set last [expr {int(($::first_edge + $stop * $::period) / $::period)}]
@@ -205,6 +207,8 @@ proc discharge {start stop} {
 
 # MARCH
 proc march {} {
+    set normal $::period
+    set ::period $::march_period
     set cycles {}
     foreach pass {0 1} {
         for {set word 0} {$word < 16} {incr word} {
@@ -221,6 +225,7 @@ proc march {} {
     append text [drivers $cycles] [macro_instance]
     append text [checked_run $cycles $measures $sums]
     write_deck march $text
+    set ::period $normal
 }
 
 # ACCESS
@@ -244,7 +249,8 @@ proc access {} {
     set probes {}
     for {set column 0} {$column < 16} {incr column} {
         lappend splits "split$column"
-        lappend probes "v(xmacro.xcore.xarray.xcolumn$column.xslice.sl) v(xmacro.xcore.xarray.xcolumn$column.xslice.slb)"
+        lappend probes "v(xmacro.xcore.xarray.xcolumn$column.xslice.sl) v(xmacro.xcore.xarray.xcolumn$column.xslice.slb)" \
+            "v(xmacro.xcore.xarray.bl$column) v(xmacro.xcore.xarray.blb$column)"
     }
     append text "\n* CHECKS\n.control\n[save_line "v(clk) v(xmacro.xcore.sae) [join $probes]"][transient 0.1n [stop_time $cycles]]"
     append text $measures
@@ -258,7 +264,18 @@ proc access {} {
     }
     append text "compose splits values [join $splits]\n"
     append text "let split_mv = vecmin(abs(splits)) * 1e3\n"
-    append text "print split_mv\n.endc\n.end\n"
+    append text "print split_mv\n"
+    append text "* Lowest bitline over the three reads, as a share of the supply\n"
+    set lows {}
+    for {set column 0} {$column < 16} {incr column} {
+        foreach side {bl blb} {
+            append text "meas tran low_$side$column min v(xmacro.xcore.xarray.$side$column) from=[ns [edge_time 2]] to=[ns [edge_time 5]]\n"
+            lappend lows low_$side$column
+        }
+    }
+    append text "compose lows values [join $lows]\n"
+    append text "let read_bitline_pct = vecmin(lows) / supply * 100\n"
+    append text "print read_bitline_pct\n.endc\n.end\n"
     write_deck access $text
 }
 

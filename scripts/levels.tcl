@@ -40,8 +40,9 @@ proc array_level {} {
     }
     append text "\n* WIRE LOAD\n"
     append text "* Lines across the sixteen columns, about 45 um of metal 1 or 2 each, estimated at 0.2 fF/um.\n"
+    append text "* Each estimate follows the PDK's capacitance corner through its metal capacitor factor cvpp_cor.\n"
     foreach line [concat [range WL 16] PRE_B ISO_B SAE WEN HALF] {
-        append text "cwire_[string tolower $line] $line VSS 9f\n"
+        append text "cwire_[string tolower $line] $line VSS {9e-15*cvpp_cor}\n"
     }
     append text ".ends array\n"
     return $text
@@ -72,9 +73,9 @@ proc core_level {} {
     append text "* VDDP route and the n-wells of the periphery, estimated.\n"
     append text "cwire_vddp VDDP VSS 300f\n"
     append text "* Clamp line along the decoder and the isolation line along the output latches.\n"
-    append text "cwire_clamp clamp VSS 10f\n"
-    append text "cwire_iso iso VSS 10f\n"
-    append text "cwire_rst_b rst_b VSS 5f\n"
+    append text "cwire_clamp clamp VSS {10e-15*cvpp_cor}\n"
+    append text "cwire_iso iso VSS {10e-15*cvpp_cor}\n"
+    append text "cwire_rst_b rst_b VSS {5e-15*cvpp_cor}\n"
     append text ".ends core\n"
     return $text
 }

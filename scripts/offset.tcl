@@ -185,10 +185,14 @@ proc ::offset::figures {curve} {
         set step [expr {abs([lindex $curve $code+1] - [lindex $curve $code])}]
         set step_max [expr {max($step_max, $step)}]
     }
+    # Mid trim lies half-way between 0111 and 1000, where a balanced slice has no offset.
+    set middle [expr {$codes / 2}]
+    set offset_mid [expr {([lindex $curve $middle-1] + [lindex $curve $middle]) / 2.0}]
     dict create \
         reach_down_mv [expr {double([lindex $curve end])}] \
         reach_up_mv [expr {-double([lindex $curve 0])}] \
-        step_max_mv $step_max
+        step_max_mv $step_max \
+        offset_mid_mv $offset_mid
 }
 
 # DECISION FROM A LOG

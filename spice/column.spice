@@ -20,7 +20,8 @@ xcell15 BL BLB WL15 VPWR VSS bitcell
 xslice BL BLB PRE_B ISO_B SAE WEN D C0 C1 C2 C3 HALF Q QB VDDP VSS colslice
 
 * WIRE LOAD
-* About 35 um of metal 2 over the array, estimated at 0.17 fF/um with its neighbours.
-cwire_bl BL VSS 6f
-cwire_blb BLB VSS 6f
+* About 35 um of metal 2 over the array, estimated at 0.17 fF/um with its neighbours and scaled
+* with the PDK's capacitance corner.
+cwire_bl BL VSS {6e-15*cvpp_cor}
+cwire_blb BLB VSS {6e-15*cvpp_cor}
 .ends column

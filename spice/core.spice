@@ -52,7 +52,7 @@ xdout15 q15 qb15 iso DOUT15 VPWR VSS doutlatch
 * VDDP route and the n-wells of the periphery, estimated.
 cwire_vddp VDDP VSS 300f
 * Clamp line along the decoder and the isolation line along the output latches.
-cwire_clamp clamp VSS 10f
-cwire_iso iso VSS 10f
-cwire_rst_b rst_b VSS 5f
+cwire_clamp clamp VSS {10e-15*cvpp_cor}
+cwire_iso iso VSS {10e-15*cvpp_cor}
+cwire_rst_b rst_b VSS {5e-15*cvpp_cor}
 .ends core

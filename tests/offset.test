@@ -162,6 +162,16 @@ test figures-1.5 {a step down counts by its size} -body {
     within [dict get [offset::figures $curve] step_max_mv] 18.5 1e-9
 } -result 1
 
+test figures-1.8 {mid trim offset is the mean of 0111 and 1000} -body {
+    set curve [lreplace $linear 7 8 -1.0 6.0]
+    within [dict get [offset::figures $curve] offset_mid_mv] 2.5 1e-9
+} -result 1
+
+test figures-1.9 {a negative mid trim offset keeps its sign} -body {
+    set curve [lreplace $linear 7 8 -6.0 1.0]
+    within [dict get [offset::figures $curve] offset_mid_mv] -2.5 1e-9
+} -result 1
+
 test figures-1.6 {fifteen values fail} -body {
     offset::figures [lrange $linear 1 end]
 } -returnCodes error -match glob -result {*needs 16 values*}

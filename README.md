@@ -105,7 +105,7 @@ Longer runs stay out of CI and are make targets:
 
 | Folder | Contents |
 |---|---|
-| `cells/` | Leaf cells: device lists (`NAME.cell`) and the xschem schematics typed out from them (`NAME.sch`) |
+| `cells/` | Leaf cells as xschem schematics (`NAME.sch`): `bitcell` and `colslice` are drawn by hand, the others are typed out from device lists (`NAME.cell`) |
 | `spice/` | Levels above the leaf cells: column (hand-written), array, core and macro (typed out by `scripts/levels.tcl`) |
 | `benches/` | ngspice testbenches; the whole-macro decks are typed out by `scripts/benches.tcl` |
 | `scripts/` | Tcl: schematic and netlist generators, and the offset measurement and trim search (`offset.tcl`) |
@@ -113,8 +113,10 @@ Longer runs stay out of CI and are make targets:
 | `signoff/` | The signoff configuration, the copy of the locked limits and the open items |
 | `doc/` | Design review and design notes |
 
-A device list holds one entry a line. The text after `#` on a device line is the reason for its size and is
-placed beside the device in the schematic.
+`bitcell` and `colslice` are hand-drawn schematics, with the reason for each size written beside its device.
+The other cells are typed out from device lists by `scripts/schematic.tcl`. A device list holds one entry a
+line. The text after `#` on a device line is the reason for its size and is placed beside the device in the
+schematic.
 
 ```
 port in|out|inout NAME ...

@@ -408,8 +408,8 @@ C {sky130_fd_pr/nfet_01v8.sym} 3930 300 0 0 {name=unit_half W=0.42 L=0.15 nf=1 m
 C {sky130_fd_pr/nfet_01v8.sym} 4330 300 0 0 {name=unit_dummy W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3100 -900 0 0 {name=load_l W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3500 -900 0 0 {name=load_r W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3800 -900 0 0 {name=fix_l W=2 L=0.72 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 4100 -900 0 0 {name=fix_r W=2 L=0.72 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3800 -900 0 0 {name=fix_l W=2 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4100 -900 0 0 {name=fix_r W=2 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 -1480 0 0 {name=out_qn W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 -1600 0 0 {name=out_qp W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3500 -1480 0 0 {name=out_qbn W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}

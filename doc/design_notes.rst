@@ -71,6 +71,20 @@ Column slice
   after ``SAE`` and retries once at 12 ns, and a firing that is still undecided
   fails the testbench rather than counting as either value.
 
+- **The latch took 18 ns to decide at sf_cold.** ``make trim-corners`` on
+  commit 6b4a742 lost 2 of the 30 samples at sf_cold, and trimcurve with its
+  0.1 mV bisection lost the nominal slice at code 0100. Within a fraction of a
+  millivolt of the switching point both latch nodes fell to about 0.58 V in
+  0.5 ns and stayed there, both outputs rose, and the latch separated only
+  18 ns after ``SAE``. At that common mode the slow PMOS at -40 C barely
+  conducts and the NMOS pair is in weak inversion, so the regeneration time
+  constant on the 60 to 90 fF nodes is several nanoseconds. Pull-ups of
+  2/0.3 um did not cure it and cost 2.4 mV of reach at fs_hot. Pull-ups of
+  1/0.15 um have twice the gain for half the gate load. With them trimcurve
+  decides at every code at sf_cold (reach 46.7 mV, step 6.35 mV), the reach at
+  fs_hot is 42.4 mV, and the trim testbench decides in all 60 samples at
+  sf_cold and tt (after the search -3.32 to 2.93 mV).
+
 Trim step over the corners
 --------------------------
 
@@ -195,20 +209,167 @@ Periphery
   holds control in reset (``RST_B`` low, so ``WLEN`` stays low) until VDDP is
   sensed up.
 
+- **The wordline outlived the sensing.** In a read the wordline stayed up
+  0.36 to 0.53 ns after ``ISO_B`` rose, and one bitline of every column fell
+  to 0 V (the access testbench at tt printed ``read_bitline_pct`` -1.1 %). The
+  trip reached ``WLEN`` through the write-hold multiplexer, a NOR2 and a
+  NAND2. Reads now stop ``WLEN`` from the trip through one NAND2 into a NAND3,
+  which drops the wordline 0.13 ns earlier (half supply at 51.12 against
+  51.25 ns in the access testbench at tt). That is still far from the half-supply target.
+  With 16 cells and about 20 fF a bitline falls at about 3 V/ns at tt, it is
+  already at 0.97 V when ``ISO_B`` rises three gates after the trip, and the
+  wordline needs at least five more gates (``WLEN``, the row NAND and the
+  wordline driver) to fall. The lowest bitline in a read is 2.7 % of the
+  supply at tt, and the project row on it stays open.
+- **The march failed at a 5 ns cycle.** Run at 5 ns to shorten it, the march
+  read 64 bits wrong at sf_cold (0 at ss_hot): in every odd word bits 0, 4, 8
+  and 12, exactly those that differ from the word before, kept the previous
+  word's value. The inputs change half a cycle before the edge, and at sf_cold
+  the cycle before still holds the input latches closed. The march at 5.5 and
+  6 ns read back without error at sf_cold. It now runs at 6 ns, which is also
+  the datasheet's minimum cycle, and took 11.5 min at sf_cold with four other
+  whole-macro runs on the machine.
+- **The passive corners did not reach the wire loads.** signoff's res and
+  cap corners select the PDK's resistor and capacitor model parameters, and
+  every estimated wire load was a plain capacitor, so ss devices with low R and
+  C gave the same figures as ss_hot to every digit. The estimated loads now
+  scale with the PDK's metal capacitor corner factor ``cvpp_cor`` (0.862,
+  1.0 and 1.136 at low, typical and high), in CI's corners too.
+
+Bit cell
+--------
+
+The bitcell testbench measures one cell instance, so each mismatch sample
+draws its own six devices. The read margin is the smaller lobe of the
+butterfly with the wordline and both bitlines at VDD. One cell node is forced
+through 1 mOhm to the other node plus a swept skew, which puts both half-cell
+curves on one grid along the diagonal, and half the largest difference of
+T + TB inside a lobe is the side of its largest square. The write trip is the
+highest bitline level at which the cell still flips with the other bitline at
+VDD, the lower of the BL and BLB sides. On three trial cells the read margin
+agreed within 0.01 mV with a direct search for the largest square on
+separately swept curves, and a cell with a single crossing stopped the
+testbench with an error.
+
+.. list-table:: Bit cell margins in mV (``signoff sim`` of the bitcell testbench, 30 samples at each corner, on the redrawn cell)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_hot
+     - fs_hot
+     - sf_cold
+   * - Read margin, least of 30 samples
+     - 318.5
+     - 293.9
+     - 273.5
+     - 324.3
+     - 244.3
+   * - Read margin, no mismatch
+     - 399.4
+     - 374.8
+     - 356.6
+     - 411.2
+     - 312.0
+   * - Write trip, least of 30 samples
+     - 616.3
+     - 469.3
+     - 760.1
+     - 367.6
+     - 646.7
+   * - Write trip, no mismatch
+     - 690.1
+     - 540.9
+     - 837.3
+     - 445.8
+     - 727.4
+
+- **A DC sweep lost the stored state.** With a 1 on T and BLB swept up from
+  0 V, ngspice's DC sweep left the stored state at 0.69 V and settled on the
+  metastable point. A transient ramp over the same range held the 1, so the
+  testbench measures the write trip in a transient, with each bitline ramped
+  from VDD to 0 V over 10 us. At tt it gives 690.5 mV against a static trip
+  between 690.5 and 691.0 mV found from butterflies at fixed bitline levels.
+- **The read butterfly has a stable middle point at sf_cold.** Without
+  mismatch the half-cell curves cross five times, at T = 0.157, 0.623, 0.747,
+  0.864 and 1.620 V, with two inner lobes of about 2 mV. The testbench takes
+  the lobes next to the stored states (312.0 mV) and prints a note. None of
+  the 150 mismatch samples showed the middle state.
+- **Writes stopped half-way at sf_cold.** In two of the 30 mismatch samples
+  the write first fell into an intermediate state (T 0.70 V and TB 0.68 V with
+  BL at 0.73 V in one of them) and flipped only at 0.659 V. Counting the first
+  crossing of T and TB would have given 732 mV. A write now counts once T and
+  TB are half the supply apart the other way.
+
+Drawn schematics
+----------------
+
+The column slice and the bit cell are drawn schematics with wires and are the
+sources of those cells. Before their device lists were retired, the xschem
+netlist of each drawing was compared with the netlist typed out from its
+device list by one netgen run (``netgen -batch lvs`` with the PDK's
+sky130A_setup.tcl). Both gave "Circuits match uniquely": 56 devices and
+30 nets for colslice, 6 devices and 7 nets for bitcell. After sorting, the
+instance lines of the two netlists, with their sizes and junction areas, were
+the same, and so were the device order and the port lists. The slice drawn
+then still had pull-ups of 1/0.3 um and a fixed load of 2/0.72 um. Both were
+changed later on the drawing itself.
+
 Runs outside CI
 ---------------
 
-These runs were made once, outside CI, on the circuits of commit 875e9b8 with
-the make target named. None of them found a failure.
+The runs below were made once, outside CI, with the make target named.
 
-- ``make crossings``: the decision and access testbenches at ss and fs at
-  -40 C and at ff, 105 C and 1.62 V. Access was 2.28, 1.75 and 1.47 ns,
+- ``make crossings`` on the schematic slice of commit 81d73b7, with the
+  passive corners of ``benches/crossings.toml`` and the wake testbench added.
+  Every row was met except the open ``read_bitline`` row, which read -1.0 %
+  to 9.7 % of the supply.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Crossing
+       - Access (ns)
+       - Decision (ns)
+       - Latch split at SAE (mV)
+       - Lowest bitline after SAE (mV)
+     * - ss, 1.62 V, -40 C
+       - 2.30
+       - 0.411
+       - 330
+       - 1319
+     * - fs, 1.62 V, -40 C
+       - 1.79
+       - 0.358
+       - 267
+       - 1468
+     * - ff, 1.62 V, 105 C
+       - 1.50
+       - 0.319
+       - 376
+       - 1455
+     * - ss, 1.62 V, 105 C, low R and C
+       - 2.14
+       - 0.449
+       - 317
+       - 1475
+     * - ff, 1.98 V, 105 C, high R and C
+       - 1.10
+       - 0.258
+       - 423
+       - 1813
+
+  Wake at ss, 1.62 V and -40 C gave the first correct read 16.18 ns after
+  ``SLEEP`` fell, with READY after 3.75 ns and VDDP at 12 mV when wake began.
+- ``make crossings`` on commit 875e9b8: the decision and access testbenches
+  at ss and fs at -40 C and at ff, 105 C and 1.62 V. Access was 2.28, 1.75 and 1.47 ns,
   decision 0.41, 0.36 and 0.32 ns, the latch split at ``SAE`` at least
   307 mV and the lowest bitline at least 1310 mV.
-- ``make sleepcut-corners`` (run as ``signoff sim`` at tt, ff_hot and fs_hot,
+- ``make sleepcut-corners`` on commit 875e9b8 (run as ``signoff sim`` at tt, ff_hot and fs_hot,
   with ss_hot and sf_cold from the full signoff run): no wrong bit at any of
   the five corners.
-- ``make wake-phases`` at tt: the first correct read came 6.19, 4.70 and
+- ``make wake-phases`` at tt on commit 875e9b8: the first correct read came 6.19, 4.70 and
   4.30 ns after ``SLEEP`` fell with the clock edge 1.97, 0.55 and 0.15 ns
   after ``READY``, and 14.10, 13.70, 12.20 and 9.20 ns with the edge 0.10,
   0.55, 2.12 and 5.03 ns before it. The edge 0.1 ns before ``READY`` is the

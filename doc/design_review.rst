@@ -152,3 +152,74 @@ Second review
        gated by ``READY``.
      - wake bench with the edge just before ``READY``; a phase sweep as a
        make target
+
+Review of the first circuit
+---------------------------
+
+After the whole macro ran on transistors, the schematics, testbenches and
+results were reviewed once more. Each finding came with its failing case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The leaf schematics were grids of unconnected devices joined by
+       labels, typed out from device lists, so the slice schematic showed no
+       latch and no trim structure to a reader.
+     - moderate
+     - ``colslice`` and ``bitcell`` are drawn schematics with wires and are
+       the sources of those cells. Their device lists are retired.
+     - one netgen comparison each of the old and new netlists (design notes)
+   * - 2
+     - The offset after the search was checked with mismatch at tt only,
+       where the step is 7.03 mV. At ff_hot the step is 8.59 mV, and a chip
+       calibrates at whatever corner it runs.
+     - serious
+     - The trim testbench runs its 30 samples at every corner outside CI, and
+       at ff_hot in CI.
+     - ``make trim-corners``; project row ``offset_trimmed_fast``
+   * - 3
+     - No check covered the bit cell with mismatch. The march uses nominal
+       devices, so a cell that flips on read in one sample of thirty passes
+       every row.
+     - moderate
+     - A bitcell testbench of one instance prints the read noise margin and
+       the write trip.
+     - project rows ``bitcell_read_margin`` and ``bitcell_write_trip``, 30
+       samples at every corner
+   * - 4
+     - The crossings left out passives against transistors.
+     - minor
+     - Two corners with the passives opposite the transistors run outside CI.
+       The estimated wire loads were plain capacitors that no res or cap
+       corner reached, so they now follow the PDK's capacitance corner.
+     - ``make crossings``
+   * - 5
+     - The trim reach at fs_hot had one trim unit of margin, and an
+       asymmetric drain strip or wire on one latch node takes one direction
+       under 40 mV.
+     - serious
+     - The slice is drawn with equal drain strips and symmetric latch nodes,
+       and the extracted slice replaces the schematic in every testbench.
+     - trimcurve on the extracted slice at every corner; project row
+       ``offset_mid_trim`` (systematic offset within 0.6 mV)
+   * - 6
+     - In a read the wordline outlived the sensing by 0.36 to 0.53 ns, so one
+       bitline of every column swung to 0 V in every read.
+     - moderate
+     - Reads stop the wordline from the trip through a shorter path. The
+       bitline still falls well below half supply, because it discharges at
+       about 3 V/ns while the stop takes five gates.
+     - project row ``read_bitline``, open
+   * - 7
+     - The march took 893 to 985 s at sf_cold, and CI took 26 to 33 minutes.
+     - moderate
+     - The march runs at 6 ns, the minimum cycle with margin (5 ns fails at
+       sf_cold).
+     - march at every corner in CI

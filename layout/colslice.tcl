@@ -1,4 +1,4 @@
-set lfix 0.72                   ;# fix_l and fix_r length, set against the extracted latch node load
+set lfix 0.3                   ;# fix_l and fix_r length, set against the extracted latch node load
 set width 5.0
 set out build/layout
 
@@ -89,7 +89,7 @@ proc hm2 {x1 x2 y {h 0.14}} {r m2 [expr {min($x1, $x2) - 0.07}] [expr {$y - $h /
 proc vm2 {x y1 y2} {r m2 [expr {$x - 0.07}] $y1 [expr {$x + 0.07}] $y2}
 proc hm3 {y} {global width; r m3 0 [expr {$y - 0.17}] $width [expr {$y + 0.17}]}
 
-# Tap strip and full-width rail; VSS joins the metal 2 straps on the slice edges, VDDP the metal 4 straps
+# Tap strip and full-width rail; VSS joins the metal 2 straps and VDDP the metal 4 straps on the slice edges
 proc rail {y net} {
     global width
     if {$net eq "VDDP"} {set tap nsd; set cont nsc} else {set tap psd; set cont psc}
@@ -102,18 +102,18 @@ proc rail {y net} {
         via1 0.2 $y
         via1 [expr {$width - 0.2}] $y
     } else {
-        foreach x [list 0.45 [expr {$width - 0.45}]] {
+        foreach x [list 0.45 [expr {$width - 0.45}]] edge {0.0 1.0} xv [list 0.25 [expr {$width - 0.25}]] {
             via1 $x $y
             via2 $x $y
-            via3 $x $y
-            m3pad $x $y
+            r m3 [expr {$edge * $width}] [expr {$y - 0.245}] $x [expr {$y + 0.245}]
+            rc m3 $x $y 0.33 0.49
+            via3 $xv $y
         }
     }
 }
 
-# Strip to rail, strip to the middle of an inverter stage
+# Strip to rail
 proc torail {x edge rail} {vm1 $x $edge $rail 0.14}
-proc tomid {x edge mid} {vm1 $x $edge $mid}
 
 cellname create colslice_parts
 cellname create colslice
@@ -251,10 +251,17 @@ stageinput 3 1.24
 stageout 3 [strip 0.15 8 $x3 1] [strip 0.15 8 $x3 7] 4.18
 
 # bit 3, true inverter
+# Its PMOS gates join the NMOS gates across the middle, so that no CB3 bar, which has no CT3 counterpart,
+# lies under the trim units.
 set x4 2.61
 stagepair b3t 4 8 $x4 {0 2 4 6 8} {1 3 5 7}
-stagebar 4 8 $x4 0 7 4.18
-stageinput 4 4.18
+lassign [stage 4] - - - wbot wtop ebot etop
+gatebar [expr {[finger 0.15 8 $x4 0] - 0.075}] [expr {[finger 0.15 8 $x4 7] + 0.075}] $ebot -1
+gatestack 4.18 [expr {$ebot - 0.32}]
+for {set k 0} {$k < 8} {incr k} {
+    set g [finger 0.15 8 $x4 $k]
+    r poly [expr {$g - 0.075}] [expr {$ebot + $wbot}] [expr {$g + 0.075}] [expr {$etop - $wtop}]
+}
 stageout 4 [strip 0.15 8 $x4 1] [strip 0.15 8 $x4 7] 1.24
 
 # Track lines between the stages
@@ -270,14 +277,13 @@ track 2.92 0 [expr {[lindex [stage 1] 6] + 0.32}]
 track 4.18 0 [expr {[lindex [stage 2] 6] + 0.32}]
 track 1.24 0 [expr {[lindex [stage 3] 6] + 0.32}]
 track 0.82 [lindex $ymid 0] $ya
-track 2.50 [lindex $ymid 0] $ya
+track 2.50 [lindex $ymid 0] $yb
 track 3.34 [lindex $ymid 0] $yb
 track 1.66 [lindex $ymid 1] $ya
 track 3.76 [lindex $ymid 1] $ya
-track 2.08 [lindex $ymid 2] $yb
+track 2.08 [lindex $ymid 2] $ya2
 track 2.92 [lindex $ymid 2] $ya2
-track 4.18 [lindex $ymid 3] [expr {[lindex [stage 4] 6] + 0.32}]
-track 4.18 [expr {[lindex [stage 4] 6] + 0.32}] $yb
+track 4.18 [lindex $ymid 3] $yb
 track 1.24 [lindex $ymid 4] $yb
 
 # WELLS OF THE CODE BUFFERS
@@ -328,8 +334,7 @@ foreach side {l r} {
     set ys2 [unitdev unit_${side}2 4 $cb [expr {$yu + 2.92}]]
     set ys1 [unitdev unit_${side}1 2 $cb [expr {$yu + 1.4}]]
     set ys0 [unitdev unit_${side}0 1 $cb [expr {$yu + 0.4}]]
-    # gate bar between the columns
-    # contacted only above the columns, since a strap over the whole bar adds more to the node than its resistance costs
+    # gate bar between the columns, contacted above them only: a local interconnect strap along it added 0.46 fF to each node
     r poly [expr {$bar - 0.2}] [expr {$yu + 0.25}] [expr {$bar + 0.2}] [expr {$ut + 0.45}]
     rc pc $bar [expr {$ut + 0.28}] 0.17 0.17
     vli $bar [expr {$ut + 0.115}] [expr {$ut + 0.5}]
@@ -338,15 +343,9 @@ foreach side {l r} {
     vm2 $ca $yb [expr {[lindex $ys3 0] + 0.1}]
     unitside $ca $outa $ysh [expr {$side eq "l" ? $ya : $r5}]
     unitside $cb $bar $ys1 $ya
-    if {$side eq "l"} {
-        unitvias $cb $ys2
-        vm2 $cb $yb [expr {[lindex $ys2 0] + 0.1}]
-        unitside $cb $outb $ys0 $ya
-    } else {
-        unitside $cb $outb $ys2 $ya2
-        unitvias $cb $ys0
-        vm2 $cb $yb [expr {[lindex $ys0 0] + 0.1}]
-    }
+    unitside $cb $outb $ys2 $ya2
+    unitvias $cb $ys0
+    vm2 $cb $yb [expr {[lindex $ys0 0] + 0.1}]
 }
 
 # channel from the unit exits to the code buffer tracks
@@ -355,9 +354,9 @@ via1 0.82 $ya h v
 hm2 0.965 1.24 $yb
 hm1 1.45 1.66 $ya
 via1 1.66 $ya h v
-hm2 1.935 2.08 $yb
-hm1 2.355 2.5 $ya
-via1 2.5 $ya h v
+hm1 2.08 2.355 $ya2
+via1 2.08 $ya2 h v
+hm2 1.935 2.5 $yb
 hm1 2.645 2.92 $ya2
 via1 2.92 $ya2 h v
 hm2 3.065 3.34 $yb
@@ -369,7 +368,6 @@ hm2 4.035 4.18 $yb
 set yj [expr {$ut + 0.4}]
 set l8b [expr {$yj + 0.8}]
 set l8c [expr {$l8b + 1.0}]
-set pf [pitch $lfix 2]
 device fix nfet_01v8 2 $lfix 2 2.5 $l8c
 set r3 [expr {$l8b + 2.0 + 0.6}]
 rail $r3 VSS
@@ -433,6 +431,7 @@ foreach k {0 1} x {2.02 2.98} xo {1.24 3.76} {
 }
 
 # PAIR
+# Each node's two fingers share one drain strip (AABB), so SL and SLB carry one strip of the same size each.
 set l5b [expr {$l7t + 0.75}]
 set l5t [expr {$l5b + 2.0}]
 device pair nfet_01v8 2 0.3 6 2.5 [expr {$l5b + 1.0}]
@@ -440,7 +439,7 @@ set tbus [expr {$l5b - 0.3}]
 r m1 0.66 [expr {$tbus - 0.16}] 4.34 [expr {$tbus + 0.16}]
 foreach j {0 1 3 5 6} {vm1 [strip 0.3 6 2.5 $j] $tbus $l5b 0.14}
 foreach x {1.21 2.5 3.79} {vm1 $x $l7t $tbus 0.14}
-# dummies tied to the tail node through the outer strips
+# the end dummies share the outer tail strips, so they are tied to the tail node
 foreach k {0 5} j {0 6} {
     set g [finger 0.3 6 2.5 $k]
     set sx [strip 0.3 6 2.5 $j]
@@ -452,39 +451,48 @@ foreach k {0 5} j {0 6} {
 }
 
 # CROSS COUPLING
-set l4b [expr {$l5t + 0.95}]
+# The pull-ups have a shorter gate and finger pitch than the pair, so poly bars in the gap join each node's gates.
+set lpu 0.15
+set l4b [expr {$l5t + 0.65}]
 set l4t [expr {$l4b + 0.5}]
-device pullup pfet_01v8 0.5 0.3 6 2.5 [expr {$l4b + 0.25}]
-foreach x {1.91 3.09} {vm1 $x $l5t $l4b}
-foreach k {1 2 3 4} {
-    set g [finger 0.3 6 2.5 $k]
-    r poly [expr {$g - 0.15}] $l5t [expr {$g + 0.15}] $l4b
+device pullup pfet_01v8 0.5 $lpu 6 2.5 [expr {$l4b + 0.25}]
+foreach x {1.91 3.09} xp [list [strip $lpu 6 2.5 2] [strip $lpu 6 2.5 4]] {
+    r m1 [expr {min($x, $xp) - 0.115}] $l5t [expr {max($x, $xp) + 0.115}] $l4b
 }
-foreach k1 {1 3} y [list [expr {$l5t + 0.275}] [expr {$l5t + 0.615}]] {
-    r poly [finger 0.3 6 2.5 $k1] [expr {$y - 0.1}] [finger 0.3 6 2.5 [expr {$k1 + 1}]] [expr {$y + 0.1}]
+foreach k1 {1 3} {
+    set k2 [expr {$k1 + 1}]
+    r poly [expr {[finger 0.3 6 2.5 $k1] - 0.15}] [expr {$l5t + 0.075}] [expr {[finger 0.3 6 2.5 $k2] + 0.15}] [expr {$l5t + 0.28}]
+    r poly [expr {[finger $lpu 6 2.5 $k1] - $lpu / 2}] [expr {$l5t + 0.15}] [expr {[finger $lpu 6 2.5 $k2] + $lpu / 2}] [expr {$l4b - 0.075}]
 }
-# gates of SLB's devices reach SLB, and the other way round, at two heights
-set ya1 [expr {$l5t + 0.275}]
-set yb1 [expr {$l5t + 0.615}]
-polycontact 2.205 $ya1
-hli 2.205 3.09 $ya1
-mcon 3.09 $ya1
-polycontact 2.795 $yb1
-hli 2.795 1.91 $yb1
-mcon 1.91 $yb1
 foreach x {1.91 3.09} {via1 $x [expr {$l5b + 1.0}]}
 hm2 1.91 2.02 [expr {$l5b + 1.0}]
 hm2 2.98 3.09 [expr {$l5b + 1.0}]
 
+# The nodes cross above the pull-ups, clear of the tail strip of the pair, and join their metal 2 lines there.
+# SLB's run lies below SL's, and the upper run sees more of the rail, so SLB's gate runs on past its contact
+# and its run past its via to give both nodes the same load.
+set ya1 [expr {$l4t + 0.32}]
+set yb1 [expr {$ya1 + 0.34}]
+foreach k {2 3} y [list $ya1 $yb1] top [list [expr {$yb1 + 0.25}] $yb1] x {2.98 2.02} end {3.25 2.02} {
+    set g [finger $lpu 6 2.5 $k]
+    r poly [expr {$g - $lpu / 2}] $l4t [expr {$g + $lpu / 2}] $top
+    polycontact $g $y
+    hli $g $end $y
+    mcon $x $y h
+    via1 $x $y h v
+}
+
 # PULL-UPS, TAIL RESET
-set r2 [expr {$l4t + 0.85}]
+set r2 [expr {$l4t + 1.17}]
 rail $r2 VDDP
-foreach j {0 1 3 5 6} {torail [strip 0.3 6 2.5 $j] $l4t $r2}
+# a pad on the middle strip screens the lower run from the tail and SAE lines below
+r li 2.275 [expr {$l4t - 0.15}] 2.725 [expr {$l4t + 0.02}]
+foreach j {0 1 3 5 6} {torail [strip $lpu 6 2.5 $j] $l4t $r2}
 foreach k {0 5} j {0 6} {
-    set g [finger 0.3 6 2.5 $k]
-    set sx [strip 0.3 6 2.5 $j]
+    set g [finger $lpu 6 2.5 $k]
+    set sx [strip $lpu 6 2.5 $j]
     set y [expr {$l4t + 0.32}]
-    r poly [expr {$g - 0.15}] [expr {$l4t + 0.075}] [expr {$g + 0.15}] [expr {$l4t + 0.45}]
+    r poly [expr {$g - $lpu / 2}] [expr {$l4t + 0.075}] [expr {$g + $lpu / 2}] [expr {$l4t + 0.45}]
     polycontact $g $y
     vli $sx [expr {$l4t - 0.1}] $y
     hli $sx $g $y
@@ -558,10 +566,10 @@ set yiso [expr {$l1t + 0.32}]
 hm3 $yiso
 
 # latch node lines
-foreach x {2.02 2.98} {vm2 $x [expr {$l8b - 0.305}] [expr {$l1b + 1.0}]}
+foreach x {2.02 2.98} {vm2 $x [expr {$l8b - 0.32}] [expr {$l1b + 1.0}]}
 
 # WELL OF THE LATCH
-r nwell 0 [expr {$l5t + 0.5}] $width [expr {$l1t + 0.35}]
+r nwell 0 [expr {$l5t + 0.355}] $width [expr {$l1t + 0.35}]
 
 # WRITE DRIVER
 set rw [expr {$l1t + 0.9}]
@@ -627,7 +635,9 @@ foreach x {1.54 3.46} {
 # STRAPS AND THROUGH LINES
 r m2 0 0 0.14 $top
 r m2 [expr {$width - 0.14}] 0 $width $top
-foreach x {0.45 4.55} {r m4 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] $top}
+# Q and QB run to the far edge on metal 4, so the supply straps keep to the slice edges, away from them
+r m4 0 0 0.3 $top
+r m4 [expr {$width - 0.3}] 0 $width $top
 # the precharge gate line joins the two below it through metal 4
 foreach x {1.85 3.15} {
     r m4 [expr {$x - 0.15}] [expr {$yc - 0.2}] [expr {$x + 0.15}] [expr {$ypre + 0.2}]

@@ -85,6 +85,50 @@ Column slice
   fs_hot is 42.4 mV, and the trim testbench decides in all 60 samples at
   sf_cold and tt (after the search -3.32 to 2.93 mV).
 
+Drawn slice
+-----------
+
+The slice is 5.0 um wide and 57.35 um tall. From the array edge it holds the
+precharge and equalizer, the write driver, the isolation pair with the latch
+node reset, the latch (equalizer, tail reset, pull-ups, pair, tail node load,
+tail), the fixed load, the trim units and the code buffers. The pair and the
+pull-ups are each one six-finger device, drawn AABB with a dummy at each end,
+so SL and SLB each own one drain strip of the same size. A common-centroid
+ABBA row would give one node an extra strip, and a two-row common centroid
+made SL and SLB cross inside the latch, which did not fit the 0.59 um finger
+pitch. Each bit's trim units are one device per latch node, the SLB side a
+mirror image of the SL side. BL and BLB run straight through on metal 2, the
+control lines are full-width metal 3 lines, and D, Q and QB leave at the far
+edge on metal 4.
+
+- **The extracted wiring took the trim reach at fs_hot to 32.5 mV.** About
+  9.5 fF of wiring landed on each latch node, half of it fringe at the gate
+  contacts of the generated devices and most of the rest the SL and SLB
+  lines, which diluted the trim gain by about a quarter (trimcurve at fs_hot on
+  the extracted slice, fixed load 2/0.72 um). The fixed load now has a length
+  of 0.3 um, which gives 42.0 mV at fs_hot. A length of 0.15 um gave 46.0 mV
+  but a step of 6.25 mV at fs_hot and a DRC error.
+- **The extracted slice had -0.78 mV of systematic offset.** Device by device
+  both halves were identical, and replacing every SL and SLB coupling by the
+  mean of it and its mirror gave 0.000 mV, so the wiring was the cause. The
+  largest part (0.55 mV) was the cross-coupling run of SLB, which passed
+  0.17 um above the pair's middle tail strip while SL did not; TAIL swings by
+  the full supply as the latch fires. The cross-coupling now runs above the
+  pull-ups, where only supply lines are near, and the SL-side code exits
+  mirror the SLB side. SL and SLB couple to TAIL within 0.0004 fF, to SAE
+  within 0.0003 fF, and their totals are 9.495 and 9.492 fF. The offset at mid
+  trim is -0.039 mV at tt.
+- **Read power rose from 0.865 to 1.032 mW.** The power testbench at tt on
+  the extracted slice missed the 1.0 mW row. Taking the wiring of one net at a
+  time out of the extracted netlist showed what it costs: SL and SLB 51 uW,
+  Q and QB 39 uW, PRE_B 36 uW and TAIL 19 uW. Q and QB run 43 um on metal 4
+  from the output inverters in the latch rows to the far edge, and PRE_B joins
+  three rows. Shortening the two lower PRE_B lines to local pieces took PRE_B
+  from 9.4 to 8.3 fF and the read power to 1.030 mW. Even with all of the
+  PRE_B, Q and QB wiring removed the testbench gives about 0.957 mW, so the
+  row needs a floorplan with the output inverters at the far edge, or less
+  switched capacitance on the latch nodes. It stays open.
+
 Trim step over the corners
 --------------------------
 

@@ -513,7 +513,8 @@ device out_qbp pfet_01v8 0.84 0.15 1 1.4 [expr {$l2b + 0.42}]
 device out_qp pfet_01v8 0.84 0.15 1 3.6 [expr {$l2b + 0.42}] 180
 r poly 2.185 [expr {$l3t + 0.075}] 2.815 [expr {$l2b - 0.075}]
 gatestack 2.5 $yc 3
-hm3 $yc
+# PRE_B reaches this row and the reset row on metal 4 from the precharge row, so both keep short metal 3 pieces
+r m3 1.685 [expr {$yc - 0.17}] 3.315 [expr {$yc + 0.17}]
 foreach xo {1.4 3.6} x {2.02 2.98} {
     r poly [expr {$xo - 0.075}] $yc [expr {$xo + 0.075}] $l2b
     polycontact $xo $yc
@@ -550,7 +551,7 @@ foreach x {1.4 3.6} {
     via1 $x $yp
     via2 $x $yp
 }
-hm3 $yp
+r m3 1.235 [expr {$yp - 0.17}] 3.765 [expr {$yp + 0.17}]
 foreach x {2.02 2.98} {via1 $x [expr {$l1b + 1.0}]}
 foreach k {0 3} x {2.1 2.9} {
     set g [finger 0.15 4 2.5 $k]
@@ -638,7 +639,7 @@ r m2 [expr {$width - 0.14}] 0 $width $top
 # Q and QB run to the far edge on metal 4, so the supply straps keep to the slice edges, away from them
 r m4 0 0 0.3 $top
 r m4 [expr {$width - 0.3}] 0 $width $top
-# the precharge gate line joins the two below it through metal 4
+# the precharge gate line joins the pieces below it through metal 4
 foreach x {1.85 3.15} {
     r m4 [expr {$x - 0.15}] [expr {$yc - 0.2}] [expr {$x + 0.15}] [expr {$ypre + 0.2}]
     foreach y [list $yc $yp $ypre] {via3 $x $y}

@@ -13,7 +13,7 @@ layout.read(source)
 slice_cell = layout.top_cell()
 strip = layout.create_cell("colslice_strip")
 strip.insert(db.CellInstArray(slice_cell.cell_index(), db.Trans(db.Trans.R90, 0, 0)))
-turned = os.path.join(os.path.dirname(os.path.abspath(target)), ".colslice_strip.gds")
+turned = os.path.join(os.path.dirname(os.path.abspath(source)), "colslice_strip.gds")
 layout.write(turned)
 
 bounds = strip.dbbox()

@@ -70,10 +70,10 @@ with the pair overdrive at firing, which narrows the spread of the trim step ove
 1.63 with both pairs on VSS and a strong tail).} 2900 -1130 0 0 0.2 0.2 {}
 T {bootstrapped share of the node load} 3020 -830 0 0 0.2 0.2 {}
 T {bootstrapped share of the node load} 3420 -830 0 0 0.2 0.2 {}
-T {lifts the trim reach above 40 mV at
-fs_hot, the weakest corner} 3740 -815 0 0 0.2 0.2 {}
-T {lifts the trim reach above 40 mV at
-fs_hot, the weakest corner} 4040 -815 0 0 0.2 0.2 {}
+T {short against the extracted node
+wiring, for 42 mV of reach at fs_hot} 3740 -815 0 0 0.2 0.2 {}
+T {short against the extracted node
+wiring, for 42 mV of reach at fs_hot} 4040 -815 0 0 0.2 0.2 {}
 T {OUTPUT INVERTERS} 2900 -1720 0 0 0.4 0.4 {}
 T {drives one isolation cell input} 3120 -1610 0 0 0.2 0.2 {}
 T {threshold below half supply, so the

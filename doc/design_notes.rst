@@ -182,7 +182,9 @@ Attempt 4 is kept, with a larger fixed load on both latch nodes that lifts
 the reach at fs_hot above 40 mV. As built, the trimcurve testbench (bisection
 resolution 0.39 mV) gives a largest step of 7.03, 5.86, 8.59, 5.86 and
 6.25 mV at tt, ss_hot, ff_hot, fs_hot and sf_cold, a spread of 1.47, in the
-signoff run on commit 875e9b8. In attempt 3 the kick came late through the NOR's series
+signoff run on commit 875e9b8. On the extracted slice, with the bisection at
+0.1 mV, the run of ``.ci/run`` on commit f2bbe83 gives 7.13, 5.96, 8.11, 5.66
+and 6.64 mV, a spread of 1.43. In attempt 3 the kick came late through the NOR's series
 PMOS at sf_cold. Every attempt leaves the spread near the supply ratio, so we
 expect the row to need a tail current that does not follow the supply, such as
 a bias from a replica of the latch pair. That block would be gated by ``SAE``
@@ -271,8 +273,10 @@ Periphery
   word's value. The inputs change half a cycle before the edge, and at sf_cold
   the cycle before still holds the input latches closed. The march at 5.5 and
   6 ns read back without error at sf_cold. It now runs at 6 ns, which is also
-  the datasheet's minimum cycle, and took 11.5 min at sf_cold with four other
-  whole-macro runs on the machine.
+  the datasheet's minimum cycle, and took 11.5 min at sf_cold on the schematic
+  slice with four other whole-macro runs on the machine. With the extracted
+  slice it took 895 s on one core (``signoff sim`` on commit f2bbe83) and
+  903 s inside CI, on the 15 min budget.
 - **The passive corners did not reach the wire loads.** signoff's res and
   cap corners select the PDK's resistor and capacitor model parameters, and
   every estimated wire load was a plain capacitor, so ss devices with low R and
@@ -364,6 +368,34 @@ Runs outside CI
 ---------------
 
 The runs below were made once, outside CI, with the make target named.
+
+- ``make trim-corners`` on the schematic slice of commit 6b4a742 with the
+  trim units as multi-finger devices (pull-ups still 1/0.3 um): 30 samples at
+  each corner. Two of the 30 samples at sf_cold stopped on a firing that had
+  not decided after 15 ns, the failure that led to the 1/0.15 um pull-ups
+  (see the column slice notes).
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Before the search (mV)
+       - After the search (mV)
+     * - tt
+       - -16.2 to 27.9
+       - -3.32 to 3.32
+     * - ss_hot
+       - -16.6 to 26.8
+       - -2.54 to 2.54
+     * - ff_hot
+       - -15.8 to 28.7
+       - -4.10 to 3.71
+     * - fs_hot
+       - -16.6 to 26.8
+       - -2.15 to 2.93
+     * - sf_cold (28 samples)
+       - -16.2 to 26.8
+       - -2.54 to 2.93
 
 - ``make crossings`` on the schematic slice of commit 81d73b7, with the
   passive corners of ``benches/crossings.toml`` and the wake testbench added.

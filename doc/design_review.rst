@@ -221,5 +221,6 @@ results were reviewed once more. Each finding came with its failing case.
      - The march took 893 to 985 s at sf_cold, and CI took 26 to 33 minutes.
      - moderate
      - The march runs at 6 ns, the minimum cycle with margin (5 ns fails at
-       sf_cold).
-     - march at every corner in CI
+       sf_cold). With the extracted slice the march at sf_cold still takes
+       903 s inside CI, so the run time stays on the open list.
+     - march at every corner in CI; CI's wall time in the README

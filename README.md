@@ -48,7 +48,66 @@ Every macro testbench simulates the slice as Magic extracts it (capacitance only
 
 ## Results
 
-RESULTS_TABLES
+Corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 105 C, high R and C), ff_hot (1.98 V, 105 C, low R and C),
+fs_hot (slow NMOS, fast PMOS, 1.62 V, 105 C) and sf_cold (fast NMOS, slow PMOS, 1.62 V, -40 C).
+
+Every figure in these tables comes from one run of `.ci/run` in a fresh clone of commit f2bbe83 (2026-12-25,
+28.6 min on 8 cores), which ran `signoff run -j 5` on signoff/bazot.toml and signoff/colslice.toml. Every
+figure is on transistors in ngspice 45. "Extracted" means that the column slice is simulated as Magic extracts
+it from the layout, in all sixteen columns, while the array, decoder, control, sequencer, headers and output
+latches are their schematics with estimated wire loads. Unmet figures are in bold and stand in
+`signoff/pending`.
+
+| Row | Limit | tt | ss_hot | ff_hot | fs_hot | sf_cold | Netlist | Status |
+|---|---|---|---|---|---|---|---|---|
+| Read access, CLK to DOUT (ns) | at most 4.0 | 1.62 | 2.49 | 1.26 | 2.11 | 2.31 | extracted | met |
+| Decision in the column, 50 mV split (ns) | at most 1.0 (stretch 0.5) | 0.452 | 0.694 | 0.359 | 0.609 | 0.523 | extracted | met, stretch missed |
+| Decision of the slice alone, 50 mV split (ns) | at most 1.0 | 0.483 | 0.742 | 0.379 | 0.644 | 0.574 | extracted | met |
+| Offset after trim, 30 mismatch samples (mV) | within ±5.0 | -3.32 to 2.93 | | | | | extracted | met |
+| Offset before trim, 30 mismatch samples (mV) | reported | -12.3 to 18.9 | | | | | extracted | reported |
+| Trim reach, down and up (mV) | at least 40 | 53.2, 53.3 | 44.5, 44.5 | 60.1, 60.2 | 42.0, 42.1 | 49.2, 49.2 | extracted | met |
+| Trim step, largest (mV) | at most 6.0 | **7.13** | 5.96 | **8.11** | 5.66 | **6.64** | extracted | open |
+| First correct read after wake (ns) | at most 20 | 14.6 | 16.8 | 13.9 | 16.0 | 16.8 | extracted | met |
+| Power-down leakage, 1.98 V, 105 C (uA) | at most 5.0 | | | 0.090 | | | extracted | met |
+| Read power, 100 MHz, all outputs toggling (mW) | at most 1.0 | **1.030** | | | | | extracted | open |
+| Model access time against transistors (%) | within ±10 | | | | | | | open: no model yet |
+| March, wrong bits | 0 | 0 | 0 | 0 | 0 | 0 | extracted | met |
+| Trim controller rows (bench, reset, flow) | | | | | | | | open: not built yet |
+
+The drawn slice passes DRC (the PDK's KLayout deck and Magic's full rules) and LVS alone and in its tile of
+sixteen, and its extraction holds 129 fF of wiring. The read power was 0.865 mW with the schematic slice. The
+wiring that the extraction adds on the latch nodes, Q, QB, PRE_B and TAIL switches in every read, and the
+design notes give what each costs.
+
+Project rows, set by the plan and its reviews:
+
+| Row | Limit | tt | ss_hot | ff_hot | fs_hot | sf_cold | Status |
+|---|---|---|---|---|---|---|---|
+| Offset after trim at ff_hot, 30 samples (mV) | within ±5.0 | | | -3.71 to 4.10 | | | met |
+| Offset at mid trim, between 0111 and 1000 (mV) | within ±0.6 | -0.05 | 0.00 | -0.05 | 0.00 | 0.00 | met |
+| Bit cell read margin, least of 30 samples (mV) | at least 150 | 319 | 294 | 274 | 324 | 244 | met |
+| Bit cell write trip, least of 30 samples (mV) | at least 200 | 616 | 469 | 760 | 368 | 647 | met |
+| Latch split at sense enable (mV) | at least 100 at ss_hot, fs_hot | | 307 | | 252 | | met |
+| Lowest bitline after sense enable (mV) | at least 900 | 1582 | 1488 | 1831 | 1540 | 1180 | met |
+| Lowest bitline in a read (% of supply) | at least 50 | **6.1** | **18.8** | **5.7** | **30.9** | **-3.6** | open |
+| VDDP when wake starts (mV) | at most 100 | 16 | 18 | 4 | 3 | 9 | met |
+| Wrong bits after power-down during a write and a read | 0 | | 0 | | | | met |
+| Wrong bits of trim firings with the wordlines off | 0 | 0 | 0 | 0 | 0 | 0 | met |
+
+The planted faults were all caught in that run: the bit cell with narrow pull-downs by the read margin row, the
+layout with a via left out of a trim unit's code line by LVS, and the two slips in the slice's schematic (the
+isolation gates on VSS and a long tail) by LVS against the drawn slice.
+
+Runs outside CI, with their results, are in the design notes: the trim search at all five corners, the
+crossings beyond the locked corners (with passives opposite the transistors, and wake at ss and -40 C), the
+march at shorter cycles, and the netgen comparison of each drawn schematic with the netlist it replaced. The
+march runs at a 6 ns cycle, which is also the shortest cycle that every corner reads back with margin (5 ns
+fails at sf_cold).
+
+Not run yet: the real-number model and the trim controller are not built, so there is no model comparison,
+logic bench, reset test or flow run. The rest of the macro is not drawn, so only the slice is extracted. The
+passive corners reach the estimated wire loads through the PDK's capacitance corner, and the extracted slice's
+own wiring keeps Magic's typical values.
 
 ## Building and testing
 
@@ -71,8 +130,10 @@ signoff/bazot.toml judges the macro, with the extracted slice in every testbench
 drawn slice alone: DRC in the PDK's KLayout deck and Magic's full rules, LVS with netgen, extraction, and the
 decision from a 50 mV split with the bitlines driven through a source impedance.
 
-A whole-macro transient holds about 3.5 GB of memory, so `make signoff` runs signoff with five jobs (`JOBS=N`
-changes it).
+A whole-macro transient holds about 4 GB of memory, so `make signoff` runs signoff with five jobs (`JOBS=N`
+changes it). `.ci/run` in a fresh clone of commit f2bbe83 took 1715 s (28.6 min) on 8 cores. Its longest run
+is the march at sf_cold, 903 s inside that run and 895 s on one core with little else running, at the
+15 min budget.
 
 Longer runs stay out of CI and are make targets:
 

@@ -17,7 +17,7 @@ all: netlist
 	signoff sim $(CONFIG) access --corner $(CORNER) --out build/signoff/make-access
 
 # SCHEMATICS AND NETLISTS
-# The bit cell and the column slice are drawn by hand, the other cells are typed out from their device lists.
+# The bit cell and the column slice are drawn schematics, the other cells are typed out from their device lists.
 schematics: $(TYPED:%=cells/%.sch)
 
 $(TYPED:%=cells/%.sch): cells/%.sch: cells/%.cell scripts/schematic.tcl

@@ -369,6 +369,38 @@ Runs outside CI
 
 The runs below were made once, outside CI, with the make target named.
 
+- ``make trim-corners`` on the extracted slice of commit f2bbe83: all 150
+  samples decided, no column set ``CAL_FAIL``, and every residual lies within
+  the specification's 5 mV.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Before the search (mV)
+       - Sigma before (mV)
+       - After the search (mV)
+     * - tt
+       - -12.3 to 18.9
+       - 8.59
+       - -3.32 to 2.93
+     * - ss_hot
+       - -12.7 to 17.8
+       - 8.42
+       - -2.93 to 2.93
+     * - ff_hot
+       - -11.1 to 18.2
+       - 8.20
+       - -3.71 to 4.10
+     * - fs_hot
+       - -12.3 to 16.6
+       - 8.08
+       - -2.54 to 2.93
+     * - sf_cold
+       - -12.7 to 18.9
+       - 8.62
+       - -3.32 to 2.93
+
 - ``make trim-corners`` on the schematic slice of commit 6b4a742 with the
   trim units as multi-finger devices (pull-ups still 1/0.3 um): 30 samples at
   each corner. Two of the 30 samples at sf_cold stopped on a firing that had

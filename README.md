@@ -40,7 +40,7 @@ It is 5.0 um wide and 57.35 um tall, so sixteen slices abut at the pitch of a th
 sixteen is checked for DRC and LVS as a cell of its own. The array edge is on the left of the picture below.
 The pair and the pull-ups are six-finger devices drawn AABB with dummies at both ends, so both latch nodes own
 one drain strip of the same size, and each bit's trim units are the fingers of one device per latch node. SL
-and SLB are routed as mirror images and carry 9.49 fF of wiring each, within 0.003 fF of one another.
+and SLB are routed as mirror images and carry 9.48 fF of wiring each, within 0.003 fF of one another.
 
 ![Column slice layout](doc/colslice.png)
 
@@ -98,7 +98,9 @@ The planted faults were all caught in that run: the bit cell with narrow pull-do
 layout with a via left out of a trim unit's code line by LVS, and the two slips in the slice's schematic (the
 isolation gates on VSS and a long tail) by LVS against the drawn slice.
 
-Runs outside CI, with their results, are in the design notes: the trim search at all five corners, the
+Outside CI, `make trim-corners` on the extracted slice of commit f2bbe83 left every one of the 150 samples within
+-3.71 and 4.10 mV after the search, the widest at ff_hot. Runs outside CI, with their results, are in the design
+notes: the trim search at all five corners, the
 crossings beyond the locked corners (with passives opposite the transistors, and wake at ss and -40 C), the
 march at shorter cycles, and the netgen comparison of each drawn schematic with the netlist it replaced. The
 march runs at a 6 ns cycle, which is also the shortest cycle that every corner reads back with margin (5 ns
@@ -131,9 +133,9 @@ drawn slice alone: DRC in the PDK's KLayout deck and Magic's full rules, LVS wit
 decision from a 50 mV split with the bitlines driven through a source impedance.
 
 A whole-macro transient holds about 4 GB of memory, so `make signoff` runs signoff with five jobs (`JOBS=N`
-changes it). `.ci/run` in a fresh clone of commit f2bbe83 took 1715 s (28.6 min) on 8 cores. Its longest run
-is the march at sf_cold, 903 s inside that run and 895 s on one core with little else running, at the
-15 min budget.
+changes it). `.ci/run` in a fresh clone took 1715 s (28.6 min) on 8 cores for commit f2bbe83 and 1784 s
+(29.7 min) for commit dc4c91d, with the same figures. Its longest run is the march at sf_cold, 903 and 943 s
+inside those runs and 895 s on one core with little else running, at the 15 min budget.
 
 Longer runs stay out of CI and are make targets:
 

@@ -10,6 +10,13 @@ proc driver {name input output pwidth pfingers nwidth nfingers reason} {
     puts $out "M ${name}_n nfet_01v8 $output $input VSS VSS $nwidth 0.15 $nfingers"
 }
 
+proc device {name type drain gate source bulk width fingers {reason ""}} {
+    global out
+    set line "M $name $type $drain $gate $source $bulk $width 0.15 $fingers"
+    if {$reason ne ""} { append line "   # $reason" }
+    puts $out $line
+}
+
 proc cell {name type pins {reason ""}} {
     global out power
     set line "X $name sky130_fd_sc_hd__$type $pins $power"
@@ -26,12 +33,14 @@ puts $out "port inout VDDP VSS"
 
 puts $out "\n# INPUT LATCHES"
 puts $out "# Every input latch stays closed from CLK rising until the cycle ends, so a short clock high phase cannot move the address or data under a running cycle."
-cell hold or2_4 "A=CLK B=RUNX X=HOLD" "closes 23 latches right after CLK rises"
+cell hold or2_4 "A=CLK B=RUNX X=HOLD" "closes the address and mode latches right after CLK rises"
 for {set bit 0} {$bit < 4} {incr bit} {
     cell address$bit dlxtn_1 "D=A$bit GATE_N=HOLD Q=AL$bit"
 }
+puts $out "# The data latches stay closed while WE is low, so reads do not clock them."
+cell data_hold or3b_4 "A=CLK B=RUNX C_N=WE X=DATA_HOLD"
 for {set bit 0} {$bit < 16} {incr bit} {
-    cell data$bit dlxtn_1 "D=D$bit GATE_N=HOLD Q=DQ$bit"
+    cell data$bit dlxtn_1 "D=D$bit GATE_N=DATA_HOLD Q=DQ$bit"
 }
 
 puts $out "\n# CYCLE REQUEST"
@@ -63,9 +72,15 @@ cell write_delay dlygate4sd1_1 "A=TRIP X=WRITE_TRIP"
 cell trip_select mux2_2 "A0=TRIP A1=WRITE_TRIP S=WR X=TRIPSEL"
 cell trip_wordline nor2_2 "A=FIRE B=TRIPSEL Y=TRIPW"
 puts $out "\n# WORDLINE ENABLE"
-puts $out "# A read drops its wordline straight from the trip, three gates sooner than through the write hold."
-cell read_stop nand2_2 "A=TRIP B=RD Y=READ_STOP_B"
-cell wlen_gate nand3_4 "A=READ_STOP_B B=TRIPW C=RUN Y=WLEN_B"
+puts $out "# In a read the replica bitline itself turns WLEN off, two gates ahead of the trip. A write keeps WLEN through TRIPW, which waits for the write delay."
+device wlen_run nfet_01v8 WLEN_B RUN WLEN_X1 VSS 2 1
+device wlen_hold nfet_01v8 WLEN_X1 TRIPW WLEN_X2 VSS 2 1
+device wlen_replica nfet_01v8 WLEN_X2 RBL VSS VSS 2 1
+device wlen_write nfet_01v8 WLEN_X2 WR VSS VSS 2 1
+device wlen_run_up pfet_01v8 WLEN_B RUN VDDP VDDP 1 1
+device wlen_hold_up pfet_01v8 WLEN_B TRIPW VDDP VDDP 1 1
+device wlen_replica_up pfet_01v8 WLEN_B RBL WLEN_X3 VDDP 4 1 "wide against the stack, so WLEN_B rises early on the replica bitline"
+device wlen_write_up pfet_01v8 WLEN_X3 WR VDDP VDDP 4 1
 driver wlen WLEN_B WLEN 8 2 4 1 "sixteen row gates and 20 fF of wire"
 
 puts $out "\n# REPLICA WORDLINE"

@@ -125,9 +125,15 @@ edge on metal 4.
   from the output inverters in the latch rows to the far edge, and PRE_B joins
   three rows. Shortening the two lower PRE_B lines to local pieces took PRE_B
   from 9.4 to 8.3 fF and the read power to 1.030 mW. Even with all of the
-  PRE_B, Q and QB wiring removed the testbench gives about 0.957 mW, so the
-  row needs a floorplan with the output inverters at the far edge, or less
-  switched capacitance on the latch nodes. It stays open.
+  PRE_B, Q and QB wiring removed the testbench gives about 0.957 mW.
+  A copy of the power testbench at tt with a 0 V source in each block's supply
+  (commit 26b5dab) split the 1.030 mW into 514 uW in the slices, 373 uW in the
+  control block, 102 uW in the output latches with their loads, 29 uW in the
+  decoder and 12 uW in the rest. Most of the control block's share is the
+  PRE_B, ISO_B and SAE lines, but it also clocked the 16 data latches in every
+  cycle. They now stay closed while WE is low, which saved 24 uW, and the
+  wordline stop below saved another 17 uW. The power testbench now gives
+  0.989 mW (signoff run on commit 6820622).
 
 Trim step over the corners
 --------------------------
@@ -265,8 +271,27 @@ Periphery
   With 16 cells and about 20 fF a bitline falls at about 3 V/ns at tt, it is
   already at 0.97 V when ``ISO_B`` rises three gates after the trip, and the
   wordline needs at least five more gates (``WLEN``, the row NAND and the
-  wordline driver) to fall. The lowest bitline in a read is 2.7 % of the
-  supply at tt, and the project row on it stays open.
+  wordline driver) to fall. The lowest bitline in a read was 2.7 % of the
+  supply at tt.
+
+  Two more attempts followed. A skewed detector on the replica bitline
+  (6 um PMOS against 1 um NMOS, so that ``TRIP`` rises while RBL is still
+  near 1.1 V) raised the lowest bitline at tt from 6.1 to 8.6 %, but at
+  sf_cold the trip then came before ``ISO_B`` had fallen. ``ISO_B`` reached
+  only 0.46 V and the split at ``SAE`` fell from 243 to 59 mV, so the
+  detector was not kept (access testbench on a trial netlist of commit
+  26b5dab). In the third attempt the replica bitline drives the gate of
+  ``WLEN_B`` itself. Its pull-down stack holds ``RBL`` in parallel with
+  ``WR``, and a wide PMOS pair on ``RBL`` and ``WR`` lifts ``WLEN_B`` as soon
+  as RBL starts to fall in a read, two gates ahead of the trip inverter.
+  Writes keep the delayed trip through ``TRIPW``. The lowest bitline is now
+  14.5 % of the supply at tt, 33.6 % at ss_hot, 21.9 % at ff_hot, 43.4 % at
+  fs_hot and -3.4 % at sf_cold (signoff run on commit 6820622). At sf_cold (access testbench, word 10) a bitline crosses
+  half supply 195 ps after its wordline rises. The replica bitline crosses it
+  150 ps after the wordline, and from there the ``WLEN_B`` gate, ``WLEN``, the
+  row NAND and the wordline driver take another 540 ps, every rising edge on
+  a slow PMOS at -40 C. The row is out of reach for this control path and
+  stays open with its best figures.
 - **The march failed at a 5 ns cycle.** Run at 5 ns to shorten it, the march
   read 64 bits wrong at sf_cold (0 at ss_hot): in every odd word bits 0, 4, 8
   and 12, exactly those that differ from the word before, kept the previous
@@ -276,7 +301,8 @@ Periphery
   the datasheet's minimum cycle, and took 11.5 min at sf_cold on the schematic
   slice with four other whole-macro runs on the machine. With the extracted
   slice it took 895 s on one core (``signoff sim`` on commit f2bbe83) and
-  903 s inside CI, on the 15 min budget.
+  903 s inside CI, on the 15 min budget. On commit 6820622 it took 849 s
+  inside CI and 901 s in a signoff run with five jobs.
 - **The passive corners did not reach the wire loads.** signoff's res and
   cap corners select the PDK's resistor and capacitor model parameters, and
   every estimated wire load was a plain capacitor, so ss devices with low R and

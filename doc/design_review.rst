@@ -213,10 +213,13 @@ results were reviewed once more. Each finding came with its failing case.
      - In a read the wordline outlived the sensing by 0.36 to 0.53 ns, so one
        bitline of every column swung to 0 V in every read.
      - moderate
-     - Reads stop the wordline from the trip through a shorter path. The
-       bitline still falls well below half supply, because it discharges at
-       about 3 V/ns while the stop takes five gates.
-     - project row ``read_bitline``, open
+     - Reads stop the wordline on the replica bitline itself, two gates
+       ahead of the trip, which also took the read power under its limit.
+       After three recorded attempts the bitline still falls below half
+       supply, because it discharges at about 3 V/ns at tt and 4 V/ns at
+       sf_cold while the stop takes four stages after the replica.
+     - project row ``read_bitline``, open with its best figures; power
+       testbench
    * - 7
      - The march took 893 to 985 s at sf_cold, and CI took 26 to 33 minutes.
      - moderate

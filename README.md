@@ -32,6 +32,10 @@ array keeps its data on the always-on supply.
                  +--------------------+
 ```
 
+ADDR, CE and WE are held by latches that are transparent while CLK is low and close on its rising edge. The data
+latches are also closed while WE is low, so reads do not clock them, and DIN must be valid before the rising edge
+of a write cycle, like ADDR.
+
 ## Column slice
 
 The column slice (precharge and equalizer, write driver, isolation, the latch with its trim units and code
@@ -51,33 +55,37 @@ Every macro testbench simulates the slice as Magic extracts it (capacitance only
 Corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 105 C, high R and C), ff_hot (1.98 V, 105 C, low R and C),
 fs_hot (slow NMOS, fast PMOS, 1.62 V, 105 C) and sf_cold (fast NMOS, slow PMOS, 1.62 V, -40 C).
 
-Every figure in these tables comes from one run of `.ci/run` in a fresh clone of commit f2bbe83 (2026-12-25,
-28.6 min on 8 cores), which ran `signoff run -j 5` on signoff/bazot.toml and signoff/colslice.toml. Every
-figure is on transistors in ngspice 45. "Extracted" means that the column slice is simulated as Magic extracts
+Every figure in these tables comes from one run of `.ci/run` in a fresh clone of commit 6820622 (2026-12-25,
+27.2 min on 8 cores), which ran `signoff run -j 5` on signoff/bazot.toml. That run ended in SIGNOFF FAIL only
+because signoff/pending still listed the read power row, which it met, so it stopped before
+signoff/colslice.toml. The decision of the slice alone comes from the run on commit f2bbe83, and the slice has not
+changed since.
+Every figure is on transistors in ngspice 45. "Extracted" means that the column slice is simulated as Magic extracts
 it from the layout, in all sixteen columns, while the array, decoder, control, sequencer, headers and output
 latches are their schematics with estimated wire loads. Unmet figures are in bold and stand in
 `signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ff_hot | fs_hot | sf_cold | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| Read access, CLK to DOUT (ns) | at most 4.0 | 1.62 | 2.49 | 1.26 | 2.11 | 2.31 | extracted | met |
+| Read access, CLK to DOUT (ns) | at most 4.0 | 1.62 | 2.46 | 1.25 | 2.11 | 2.25 | extracted | met |
 | Decision in the column, 50 mV split (ns) | at most 1.0 (stretch 0.5) | 0.452 | 0.694 | 0.359 | 0.609 | 0.523 | extracted | met, stretch missed |
 | Decision of the slice alone, 50 mV split (ns) | at most 1.0 | 0.483 | 0.742 | 0.379 | 0.644 | 0.574 | extracted | met |
 | Offset after trim, 30 mismatch samples (mV) | within ±5.0 | -3.32 to 2.93 | | | | | extracted | met |
 | Offset before trim, 30 mismatch samples (mV) | reported | -12.3 to 18.9 | | | | | extracted | reported |
 | Trim reach, down and up (mV) | at least 40 | 53.2, 53.3 | 44.5, 44.5 | 60.1, 60.2 | 42.0, 42.1 | 49.2, 49.2 | extracted | met |
 | Trim step, largest (mV) | at most 6.0 | **7.13** | 5.96 | **8.11** | 5.66 | **6.64** | extracted | open |
-| First correct read after wake (ns) | at most 20 | 14.6 | 16.8 | 13.9 | 16.0 | 16.8 | extracted | met |
-| Power-down leakage, 1.98 V, 105 C (uA) | at most 5.0 | | | 0.090 | | | extracted | met |
-| Read power, 100 MHz, all outputs toggling (mW) | at most 1.0 | **1.030** | | | | | extracted | open |
+| First correct read after wake (ns) | at most 20 | 14.6 | 16.7 | 13.9 | 16.0 | 16.8 | extracted | met |
+| Power-down leakage, 1.98 V, 105 C (uA) | at most 5.0 | | | 0.081 | | | extracted | met |
+| Read power, 100 MHz, all outputs toggling (mW) | at most 1.0 | 0.989 | | | | | extracted | met |
 | Model access time against transistors (%) | within ±10 | | | | | | | open: no model yet |
 | March, wrong bits | 0 | 0 | 0 | 0 | 0 | 0 | extracted | met |
 | Trim controller rows (bench, reset, flow) | | | | | | | | open: not built yet |
 
 The drawn slice passes DRC (the PDK's KLayout deck and Magic's full rules) and LVS alone and in its tile of
-sixteen, and its extraction holds 129 fF of wiring. The read power was 0.865 mW with the schematic slice. The
-wiring that the extraction adds on the latch nodes, Q, QB, PRE_B and TAIL switches in every read, and the
-design notes give what each costs.
+sixteen, and its extraction holds 129 fF of wiring. The read power was 0.865 mW with the schematic slice and
+1.030 mW with the extracted one, because the wiring on the latch nodes, Q, QB, PRE_B and TAIL switches in every
+read. It came back under the limit with changes outside the slice: the data latches are no longer clocked in reads,
+and the wordline stops on the replica bitline. The design notes give what each net and each block costs.
 
 Project rows, set by the plan and its reviews:
 
@@ -87,16 +95,17 @@ Project rows, set by the plan and its reviews:
 | Offset at mid trim, between 0111 and 1000 (mV) | within ±0.6 | -0.05 | 0.00 | -0.05 | 0.00 | 0.00 | met |
 | Bit cell read margin, least of 30 samples (mV) | at least 150 | 319 | 294 | 274 | 324 | 244 | met |
 | Bit cell write trip, least of 30 samples (mV) | at least 200 | 616 | 469 | 760 | 368 | 647 | met |
-| Latch split at sense enable (mV) | at least 100 at ss_hot, fs_hot | | 307 | | 252 | | met |
+| Latch split at sense enable (mV) | at least 100 at ss_hot, fs_hot | | 319 | | 284 | | met |
 | Lowest bitline after sense enable (mV) | at least 900 | 1582 | 1488 | 1831 | 1540 | 1180 | met |
-| Lowest bitline in a read (% of supply) | at least 50 | **6.1** | **18.8** | **5.7** | **30.9** | **-3.6** | open |
-| VDDP when wake starts (mV) | at most 100 | 16 | 18 | 4 | 3 | 9 | met |
+| Lowest bitline in a read (% of supply) | at least 50 | **14.5** | **33.6** | **21.9** | **43.4** | **-3.4** | out of reach after three attempts |
+| VDDP when wake starts (mV) | at most 100 | 16 | 18 | 5 | 3 | 9 | met |
 | Wrong bits after power-down during a write and a read | 0 | | 0 | | | | met |
 | Wrong bits of trim firings with the wordlines off | 0 | 0 | 0 | 0 | 0 | 0 | met |
 
-The planted faults were all caught in that run: the bit cell with narrow pull-downs by the read margin row, the
-layout with a via left out of a trim unit's code line by LVS, and the two slips in the slice's schematic (the
-isolation gates on VSS and a long tail) by LVS against the drawn slice.
+The bit cell with narrow pull-downs, the macro's planted fault, was caught by the read margin row in that run. The
+slice's planted faults were caught in the run on commit f2bbe83: the layout with a via left out of a trim unit's
+code line by LVS, and the two slips in the slice's schematic (the isolation gates on VSS and a long tail) by LVS
+against the drawn slice.
 
 Outside CI, `make trim-corners` on the extracted slice of commit f2bbe83 left every one of the 150 samples within
 -3.71 and 4.10 mV after the search, the widest at ff_hot. Runs outside CI, with their results, are in the design
@@ -133,9 +142,10 @@ drawn slice alone: DRC in the PDK's KLayout deck and Magic's full rules, LVS wit
 decision from a 50 mV split with the bitlines driven through a source impedance.
 
 A whole-macro transient holds about 4 GB of memory, so `make signoff` runs signoff with five jobs (`JOBS=N`
-changes it). `.ci/run` in a fresh clone took 1715 s (28.6 min) on 8 cores for commit f2bbe83 and 1784 s
-(29.7 min) for commit dc4c91d, with the same figures. Its longest run is the march at sf_cold, 903 and 943 s
-inside those runs and 895 s on one core with little else running, at the 15 min budget.
+changes it). `.ci/run` in a fresh clone took 1715 s (28.6 min) on 8 cores for commit f2bbe83, and 1632 s
+(27.2 min) for commit 6820622 up to the end of signoff/bazot.toml, where it stopped. Its longest run is the march
+at sf_cold, which took 849 s inside the run on commit 6820622, 901 s in a signoff run on the same commit and 903 s
+inside the run on commit f2bbe83, so it has no margin against the 15 min budget.
 
 Longer runs stay out of CI and are make targets:
 

@@ -291,7 +291,8 @@ Periphery
   150 ps after the wordline, and from there the ``WLEN_B`` gate, ``WLEN``, the
   row NAND and the wordline driver take another 540 ps, every rising edge on
   a slow PMOS at -40 C. The row is out of reach for this control path and
-  stays open with its best figures.
+  stays open with its best figures. Each attempt has its own record (Read
+  bitline, attempt 1, 2 and 3).
 - **The march failed at a 5 ns cycle.** Run at 5 ns to shorten it, the march
   read 64 bits wrong at sf_cold (0 at ss_hot): in every odd word bits 0, 4, 8
   and 12, exactly those that differ from the word before, kept the previous
@@ -302,7 +303,8 @@ Periphery
   slice with four other whole-macro runs on the machine. With the extracted
   slice it took 895 s on one core (``signoff sim`` on commit f2bbe83) and
   903 s inside CI, on the 15 min budget. On commit 6820622 it took 849 s
-  inside CI and 901 s in a signoff run with five jobs.
+  inside CI and 901 s in a signoff run with five jobs, and 891 s inside CI on
+  commit 8651de7.
 - **The passive corners did not reach the wire loads.** signoff's res and
   cap corners select the PDK's resistor and capacitor model parameters, and
   every estimated wire load was a plain capacitor, so ss devices with low R and

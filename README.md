@@ -55,12 +55,8 @@ Every macro testbench simulates the slice as Magic extracts it (capacitance only
 Corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 105 C, high R and C), ff_hot (1.98 V, 105 C, low R and C),
 fs_hot (slow NMOS, fast PMOS, 1.62 V, 105 C) and sf_cold (fast NMOS, slow PMOS, 1.62 V, -40 C).
 
-Every figure in these tables comes from one run of `.ci/run` in a fresh clone of commit 6820622 (2026-12-25,
-27.2 min on 8 cores), which ran `signoff run -j 5` on signoff/bazot.toml. That run ended in SIGNOFF FAIL only
-because signoff/pending still listed the read power row, which it met, so it stopped before
-signoff/colslice.toml. The decision of the slice alone comes from the run on commit f2bbe83, and the slice has not
-changed since.
-Every figure is on transistors in ngspice 45. "Extracted" means that the column slice is simulated as Magic extracts
+Every figure in these tables comes from one run of `.ci/run` in a fresh clone of commit 8651de7 (2026-12-26,
+28.4 min on 8 cores), which ran `signoff run -j 5` on signoff/bazot.toml and signoff/colslice.toml. Every figure is on transistors in ngspice 45. "Extracted" means that the column slice is simulated as Magic extracts
 it from the layout, in all sixteen columns, while the array, decoder, control, sequencer, headers and output
 latches are their schematics with estimated wire loads. Unmet figures are in bold and stand in
 `signoff/pending`.
@@ -102,10 +98,9 @@ Project rows, set by the plan and its reviews:
 | Wrong bits after power-down during a write and a read | 0 | | 0 | | | | met |
 | Wrong bits of trim firings with the wordlines off | 0 | 0 | 0 | 0 | 0 | 0 | met |
 
-The bit cell with narrow pull-downs, the macro's planted fault, was caught by the read margin row in that run. The
-slice's planted faults were caught in the run on commit f2bbe83: the layout with a via left out of a trim unit's
-code line by LVS, and the two slips in the slice's schematic (the isolation gates on VSS and a long tail) by LVS
-against the drawn slice.
+The planted faults were all caught in that run: the bit cell with narrow pull-downs by the read margin row, the
+layout with a via left out of a trim unit's code line by LVS, and the two slips in the slice's schematic (the
+isolation gates on VSS and a long tail) by LVS against the drawn slice.
 
 Outside CI, `make trim-corners` on the extracted slice of commit f2bbe83 left every one of the 150 samples within
 -3.71 and 4.10 mV after the search, the widest at ff_hot. Runs outside CI, with their results, are in the design
@@ -142,10 +137,9 @@ drawn slice alone: DRC in the PDK's KLayout deck and Magic's full rules, LVS wit
 decision from a 50 mV split with the bitlines driven through a source impedance.
 
 A whole-macro transient holds about 4 GB of memory, so `make signoff` runs signoff with five jobs (`JOBS=N`
-changes it). `.ci/run` in a fresh clone took 1715 s (28.6 min) on 8 cores for commit f2bbe83, and 1632 s
-(27.2 min) for commit 6820622 up to the end of signoff/bazot.toml, where it stopped. Its longest run is the march
-at sf_cold, which took 849 s inside the run on commit 6820622, 901 s in a signoff run on the same commit and 903 s
-inside the run on commit f2bbe83, so it has no margin against the 15 min budget.
+changes it). `.ci/run` in a fresh clone took 1702 s (28.4 min) on 8 cores for commit 8651de7 and 1715 s
+(28.6 min) for commit f2bbe83. Its longest run is the march at sf_cold, which took 891 s inside the run on commit
+8651de7, between 849 and 943 s in earlier runs, so it has no margin against the 15 min budget.
 
 Longer runs stay out of CI and are make targets:
 
@@ -168,7 +162,7 @@ Longer runs stay out of CI and are make targets:
 | `scripts/` | Tcl: schematic and netlist generators, and the offset measurement and trim search (`offset.tcl`); Python: the picture of the slice (`slice_png.py`) |
 | `tests/` | Tcl tests (`tests/all.tcl`), their inputs (`tests/cases/`) and the planted faults (`tests/faults/`) |
 | `signoff/` | The signoff configuration, the copy of the locked limits and the open items |
-| `doc/` | Design review, design notes and the picture of the slice |
+| `doc/` | Design review, design notes, the records of attempts on rows out of reach (`doc/attempts/`) and the picture of the slice |
 
 `bitcell` and `colslice` are drawn schematics with wires, with the reason for each size written beside its
 device.

@@ -274,25 +274,17 @@ Periphery
   wordline driver) to fall. The lowest bitline in a read was 2.7 % of the
   supply at tt.
 
-  Two more attempts followed. A skewed detector on the replica bitline
-  (6 um PMOS against 1 um NMOS, so that ``TRIP`` rises while RBL is still
-  near 1.1 V) raised the lowest bitline at tt from 6.1 to 8.6 %, but at
-  sf_cold the trip then came before ``ISO_B`` had fallen. ``ISO_B`` reached
-  only 0.46 V and the split at ``SAE`` fell from 243 to 59 mV, so the
-  detector was not kept (access testbench on a trial netlist of commit
-  26b5dab). In the third attempt the replica bitline drives the gate of
-  ``WLEN_B`` itself. Its pull-down stack holds ``RBL`` in parallel with
-  ``WR``, and a wide PMOS pair on ``RBL`` and ``WR`` lifts ``WLEN_B`` as soon
-  as RBL starts to fall in a read, two gates ahead of the trip inverter.
-  Writes keep the delayed trip through ``TRIPW``. The lowest bitline is now
-  14.5 % of the supply at tt, 33.6 % at ss_hot, 21.9 % at ff_hot, 43.4 % at
-  fs_hot and -3.4 % at sf_cold (signoff run on commit 6820622). At sf_cold (access testbench, word 10) a bitline crosses
-  half supply 195 ps after its wordline rises. The replica bitline crosses it
-  150 ps after the wordline, and from there the ``WLEN_B`` gate, ``WLEN``, the
-  row NAND and the wordline driver take another 540 ps, every rising edge on
-  a slow PMOS at -40 C. The row is out of reach for this control path and
-  stays open with its best figures. Each attempt has its own record (Read
-  bitline, attempt 1, 2 and 3).
+  Two more attempts followed, each with its own record (Read bitline,
+  attempt 2 and 3). A skewed replica detector, meant to trip earlier, failed
+  at sf_cold: the trip came before ``ISO_B`` had fallen, ``ISO_B`` reached
+  only 0.46 V and the split at ``SAE`` fell from 243 to 59 mV, so it was not
+  kept. In the third attempt the replica bitline drives the gate of
+  ``WLEN_B`` itself, in parallel with ``WR`` so that writes keep the delayed
+  trip through ``TRIPW``. The lowest bitline rose to between -3.4 %
+  (sf_cold) and 43.4 % (fs_hot) of the supply. At sf_cold a bitline crosses
+  half supply 195 ps after its wordline rises, while the wordline stays up
+  690 ps, so the row is out of reach for this control path and stays open
+  with its best figures.
 - **The march failed at a 5 ns cycle.** Run at 5 ns to shorten it, the march
   read 64 bits wrong at sf_cold (0 at ss_hot): in every odd word bits 0, 4, 8
   and 12, exactly those that differ from the word before, kept the previous

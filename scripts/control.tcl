@@ -4,17 +4,16 @@ set out [open [lindex $argv 0] w]
 puts $out "# Typed out by scripts/control.tcl; edit that script, then run it again."
 set power "VPWR=VDDP VGND=VSS VPB=VDDP VNB=VSS"
 
-proc driver {name input output pwidth pfingers nwidth nfingers reason} {
-    global out
-    puts $out "M ${name}_p pfet_01v8 $output $input VDDP VDDP $pwidth 0.15 $pfingers   # $reason"
-    puts $out "M ${name}_n nfet_01v8 $output $input VSS VSS $nwidth 0.15 $nfingers"
-}
-
 proc device {name type drain gate source bulk width fingers {reason ""}} {
     global out
     set line "M $name $type $drain $gate $source $bulk $width 0.15 $fingers"
     if {$reason ne ""} { append line "   # $reason" }
     puts $out $line
+}
+
+proc driver {name input output pwidth pfingers nwidth nfingers reason} {
+    device ${name}_p pfet_01v8 $output $input VDDP VDDP $pwidth $pfingers $reason
+    device ${name}_n nfet_01v8 $output $input VSS VSS $nwidth $nfingers
 }
 
 proc cell {name type pins {reason ""}} {

@@ -9,7 +9,9 @@ PMOS pair of 4 um on ``RBL`` and ``WR`` lifts ``WLEN_B`` as the replica
 bitline falls in a read, two gates ahead of the trip inverter. Writes keep
 the delayed trip through ``TRIPW``.
 
-Result, run of ``.ci/run`` on commit 6820622, extracted slice:
+Result, run of ``.ci/run`` on commit 6820622, extracted slice (that run's
+only failure was the read power row, still listed in the open items though
+met):
 
 .. list-table::
    :header-rows: 1

@@ -56,7 +56,8 @@ Corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 105 C, high R and C), ff_hot (1.9
 fs_hot (slow NMOS, fast PMOS, 1.62 V, 105 C) and sf_cold (fast NMOS, slow PMOS, 1.62 V, -40 C).
 
 Every figure in these tables comes from one run of `.ci/run` in a fresh clone of commit 8651de7 (2026-12-26,
-28.4 min on 8 cores), which ran `signoff run -j 5` on signoff/bazot.toml and signoff/colslice.toml. Every figure is on transistors in ngspice 45. "Extracted" means that the column slice is simulated as Magic extracts
+28.4 min on 8 cores), which ran `signoff run -j 5` on signoff/bazot.toml and signoff/colslice.toml. Every
+figure is on transistors in ngspice 45. "Extracted" means that the column slice is simulated as Magic extracts
 it from the layout, in all sixteen columns, while the array, decoder, control, sequencer, headers and output
 latches are their schematics with estimated wire loads. Unmet figures are in bold and stand in
 `signoff/pending`.

@@ -1,0 +1,154 @@
+// Offset trim search of the sixteen BAZOT sense amplifiers, with the 64 code bits and their serial port.
+module bazot_trim (
+    input  logic        clk,
+    input  logic        reset_n,
+    input  logic        cal,
+    input  logic        code_shift,
+    input  logic        code_load,
+    input  logic        code_si,
+    input  logic        ready,        // pauses the firings, never decides one
+    input  logic        accepted,     // the control started a cycle on the last edge
+    input  logic [15:0] dout,
+    output logic        cal_busy,
+    output logic        cal_fire,
+    output logic        cal_fail,
+    output logic        half,
+    output logic        code_so,
+    output logic [63:0] code
+);
+
+    localparam logic [3:0] MID = 4'b1000;
+    localparam logic [3:0] FULL = 4'b1111;
+
+    typedef enum logic [1:0] {IDLE, SET, WAIT} state_t;
+
+    state_t     state;
+    logic       ready_seen;
+    logic [3:0] column;
+    logic [1:0] bit_index;
+    logic       end_check;
+
+    // RESET RELEASE
+    // The clock runs while the release is pending, so the synchroniser can count it out.
+    logic       gclk;
+    logic [1:0] release_sync;
+    logic       rst_n;
+
+    always_ff @(posedge gclk or negedge reset_n)
+        if (!reset_n) release_sync <= 2'b00;
+        else          release_sync <= {release_sync[0], 1'b1};
+
+    assign rst_n = release_sync[1];
+
+    // CLOCK GATE
+    // The code bits are live on the slices, so they stay unclocked through normal reads and writes.
+    logic enable;
+
+    assign enable = cal | cal_busy | code_shift | !rst_n;
+
+    sky130_fd_sc_hd__dlclkp_1 clock_gate (.CLK(clk), .GATE(enable), .GCLK(gclk));
+
+    // DECISION OF THE COLUMN UNDER SEARCH
+    logic [3:0] current;
+    logic [3:0] trial_bit;
+    logic [3:0] kept;
+    logic       keep;
+    logic       outward;
+
+    assign current   = code[4*column +: 4];
+    assign trial_bit = 4'b0001 << bit_index;
+    assign keep      = dout[column];
+    assign kept      = keep ? current : current & ~trial_bit;
+    assign outward   = (current == 4'b0000 && !keep) || (current == FULL && keep);
+
+    assign code_so = code[0];
+
+    // READY SAMPLE
+    // READY rises at wake without reference to CLK. It is sampled once, so every flop of the
+    // search sees the same value, and a firing that the control refused is simply repeated.
+    always_ff @(posedge gclk or negedge rst_n)
+        if (!rst_n) ready_seen <= 1'b0;
+        else        ready_seen <= ready;
+
+    // SEARCH
+    always_ff @(posedge gclk or negedge rst_n) begin
+        if (!rst_n) begin
+            state     <= IDLE;
+            column    <= '0;
+            bit_index <= 2'd3;
+            end_check <= 1'b0;
+            cal_busy  <= 1'b0;
+            cal_fire  <= 1'b0;
+            cal_fail  <= 1'b0;
+            half      <= 1'b0;
+            for (int c = 0; c < 16; c++) code[4*c +: 4] <= MID;
+        end else begin
+            case (state)
+                IDLE:
+                    if (cal) begin
+                        state     <= SET;
+                        column    <= '0;
+                        bit_index <= 2'd3;
+                        end_check <= 1'b0;
+                        cal_busy  <= 1'b1;
+                        cal_fire  <= ready_seen;
+                        cal_fail  <= 1'b0;
+                        half      <= 1'b1;
+                        code[3:0] <= MID;
+                    end else if (code_shift) begin
+                        code <= {code_load ? code_si : code[0], code[63:1]};
+                    end
+
+                // Codes and HALF were set on the edge that entered this state, so the slices
+                // precharge at the new code for a whole cycle before the firing edge.
+                SET:
+                    if (cal_fire && ready_seen) begin
+                        state    <= WAIT;
+                        cal_fire <= 1'b0;
+                    end else begin
+                        cal_fire <= ready_seen;
+                    end
+
+                // Only a firing that the control accepted is decided; any other is repeated.
+                WAIT:
+                    if (!accepted) begin
+                        state    <= SET;
+                        cal_fire <= ready_seen;
+                    end else if (!end_check && bit_index != 2'd0) begin
+                        state                <= SET;
+                        cal_fire             <= ready_seen;
+                        bit_index            <= bit_index - 2'd1;
+                        code[4*column +: 4]  <= kept | (trial_bit >> 1);
+                    end else if (!end_check && (kept == 4'b0000 || kept == FULL)) begin
+                        state               <= SET;
+                        cal_fire            <= ready_seen;
+                        end_check           <= 1'b1;
+                        half                <= 1'b0;
+                        code[4*column +: 4] <= kept;
+                    end else begin
+                        if (end_check && outward) cal_fail <= 1'b1;
+                        if (!end_check) code[4*column +: 4] <= kept;
+
+                        if (column == 4'd15) begin
+                            state    <= IDLE;
+                            cal_busy <= 1'b0;
+                            cal_fire <= 1'b0;
+                            half     <= 1'b0;
+                        end else begin
+                            state                     <= SET;
+                            cal_fire                  <= ready_seen;
+                            column                    <= column + 4'd1;
+                            bit_index                 <= 2'd3;
+                            end_check                 <= 1'b0;
+                            half                      <= 1'b1;
+                            code[4*(column + 1) +: 4] <= MID;
+                        end
+                    end
+
+                default:
+                    state <= IDLE;
+            endcase
+        end
+    end
+
+endmodule

@@ -20,7 +20,7 @@ module bazot_trim (
     localparam logic [3:0] MID = 4'b1000;
     localparam logic [3:0] FULL = 4'b1111;
 
-    typedef enum logic [1:0] {IDLE, SET, WAIT} state_t;
+    typedef enum logic [1:0] {IDLE, LOAD, SET, WAIT} state_t;
 
     state_t     state;
     logic       ready_seen;
@@ -61,7 +61,27 @@ module bazot_trim (
     assign kept      = keep ? current : current & ~trial_bit;
     assign outward   = (current == 4'b0000 && !keep) || (current == FULL && keep);
 
+    // CODE WRITE
+    // One column's code is written on an edge at most, so a single decoder and one multiplexer
+    // per bit serve the whole store.
+    logic       write;
+    logic [3:0] written;
+    logic       shift;
+
+    assign write   = state == LOAD || (state == WAIT && accepted && !end_check);
+    assign written = state == LOAD ? MID : (bit_index != 2'd0 ? kept | (trial_bit >> 1) : kept);
+    assign shift   = state == IDLE && !cal && code_shift;
     assign code_so = code[0];
+
+    always_ff @(posedge gclk or negedge rst_n) begin
+        if (!rst_n) begin
+            for (int c = 0; c < 16; c++) code[4*c +: 4] <= MID;
+        end else if (shift) begin
+            code <= {code_load ? code_si : code[0], code[63:1]};
+        end else if (write) begin
+            code[4*column +: 4] <= written;
+        end
+    end
 
     // READY SAMPLE
     // READY rises at wake without reference to CLK. It is sampled once, so every flop of the
@@ -81,26 +101,26 @@ module bazot_trim (
             cal_fire  <= 1'b0;
             cal_fail  <= 1'b0;
             half      <= 1'b0;
-            for (int c = 0; c < 16; c++) code[4*c +: 4] <= MID;
         end else begin
             case (state)
                 IDLE:
                     if (cal) begin
-                        state     <= SET;
-                        column    <= '0;
-                        bit_index <= 2'd3;
-                        end_check <= 1'b0;
-                        cal_busy  <= 1'b1;
-                        cal_fire  <= ready_seen;
-                        cal_fail  <= 1'b0;
-                        half      <= 1'b1;
-                        code[3:0] <= MID;
-                    end else if (code_shift) begin
-                        code <= {code_load ? code_si : code[0], code[63:1]};
+                        state    <= LOAD;
+                        column   <= '0;
+                        cal_busy <= 1'b1;
+                        cal_fail <= 1'b0;
                     end
 
-                // Codes and HALF were set on the edge that entered this state, so the slices
-                // precharge at the new code for a whole cycle before the firing edge.
+                // The column's code goes to 1000 with HALF high, a whole precharge cycle ahead
+                // of its first firing.
+                LOAD: begin
+                    state     <= SET;
+                    cal_fire  <= ready_seen;
+                    bit_index <= 2'd3;
+                    end_check <= 1'b0;
+                    half      <= 1'b1;
+                end
+
                 SET:
                     if (cal_fire && ready_seen) begin
                         state    <= WAIT;
@@ -115,33 +135,24 @@ module bazot_trim (
                         state    <= SET;
                         cal_fire <= ready_seen;
                     end else if (!end_check && bit_index != 2'd0) begin
-                        state                <= SET;
-                        cal_fire             <= ready_seen;
-                        bit_index            <= bit_index - 2'd1;
-                        code[4*column +: 4]  <= kept | (trial_bit >> 1);
+                        state     <= SET;
+                        cal_fire  <= ready_seen;
+                        bit_index <= bit_index - 2'd1;
                     end else if (!end_check && (kept == 4'b0000 || kept == FULL)) begin
-                        state               <= SET;
-                        cal_fire            <= ready_seen;
-                        end_check           <= 1'b1;
-                        half                <= 1'b0;
-                        code[4*column +: 4] <= kept;
+                        state     <= SET;
+                        cal_fire  <= ready_seen;
+                        end_check <= 1'b1;
+                        half      <= 1'b0;
                     end else begin
                         if (end_check && outward) cal_fail <= 1'b1;
-                        if (!end_check) code[4*column +: 4] <= kept;
 
                         if (column == 4'd15) begin
                             state    <= IDLE;
                             cal_busy <= 1'b0;
-                            cal_fire <= 1'b0;
                             half     <= 1'b0;
                         end else begin
-                            state                     <= SET;
-                            cal_fire                  <= ready_seen;
-                            column                    <= column + 4'd1;
-                            bit_index                 <= 2'd3;
-                            end_check                 <= 1'b0;
-                            half                      <= 1'b1;
-                            code[4*(column + 1) +: 4] <= MID;
+                            state  <= LOAD;
+                            column <= column + 4'd1;
                         end
                     end
 

@@ -4,12 +4,12 @@ CELLS := $(DRAWN) $(TYPED)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LEVELS := spice/array.spice spice/core.spice spice/macro.spice
-DECKS := march access wake leakage power sleepcut firing
+DECKS := march access wake leakage power sleepcut firing search
 CONFIG := signoff/bazot.toml
 CORNER ?= tt
 JOBS ?= 5
 
-.PHONY: all netlist schematics generated check-generated layout layout-png test tcltest signoff wake-phases sleepcut-corners trim-corners crossings clean
+.PHONY: all netlist schematics generated check-generated layout layout-png test tcltest signoff wake-phases sleepcut-corners trim-corners crossings search-transistors clean
 .DELETE_ON_ERROR:
 
 all: netlist
@@ -111,6 +111,11 @@ crossings: netlist
 	-signoff sim benches/crossings.toml decision access -j 2 --corner ss_hot_rc_low,ff_hot_rc_high \
 	    --out build/signoff/make-crossings-passives
 	-signoff sim $(CONFIG) wake --corner ss_hot --at temp=-40 --out build/signoff/make-crossings-wake
+
+# The trim search on transistors: the whole macro with the controller's gate netlist, at tt with one mismatch
+# sample, through column 0's four bits and end check. It takes longer than CI can spare.
+search-transistors: netlist build/flow/bazot_trim.spice
+	signoff sim benches/search.toml search --corner tt --samples 1 --out build/signoff/make-search
 
 clean:
 	rm -rf build

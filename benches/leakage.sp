@@ -4,6 +4,7 @@ BAZOT leakage: whole macro in power-down, clock stopped
 .include spice/array.spice
 .include spice/core.spice
 .include spice/macro.spice
+.include build/flow/bazot_trim.spice
 
 * SIMULATION
 * A device whose terminals have not moved keeps its last evaluation; this saves about a sixth of a macro run.
@@ -66,10 +67,18 @@ vsource_sleep source_sleep 0 pwl(0 0 175n 0 175.1n {vdd})
 xdrive_sleep source_sleep 0 0 vdrive vdrive sleep sky130_fd_sc_hd__buf_2
 vsource_reset_n source_reset_n 0 pwl(0 0 8n 0 8.1n {vdd})
 xdrive_reset_n source_reset_n 0 0 vdrive vdrive reset_n sky130_fd_sc_hd__buf_2
+vsource_cal source_cal 0 pwl(0 0)
+xdrive_cal source_cal 0 0 vdrive vdrive cal sky130_fd_sc_hd__buf_2
+vsource_code_shift source_code_shift 0 pwl(0 0)
+xdrive_code_shift source_code_shift 0 0 vdrive vdrive code_shift sky130_fd_sc_hd__buf_2
+vsource_code_load source_code_load 0 pwl(0 0)
+xdrive_code_load source_code_load 0 0 vdrive vdrive code_load sky130_fd_sc_hd__buf_2
+vsource_code_si source_code_si 0 pwl(0 0)
+xdrive_code_si source_code_si 0 0 vdrive vdrive code_si sky130_fd_sc_hd__buf_2
 
-* MACRO
+* MACRO WITH ITS TRIM CONTROLLER
 xmacro clk ce we a0 a1 a2 a3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
-+ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 sleep reset_n ready vpwr 0 bazot
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 sleep reset_n ready cal cal_busy cal_fail code_shift code_load code_si code_so vpwr 0 bazot
 
 * OUTPUT LOADS
 * Each DOUT drives a flip-flop D pin and 10 fF of route.

@@ -5,6 +5,8 @@ set march_period 6.0  ;# ns, the minimum cycle with margin: at 5 ns sf_cold read
 set first_edge 20.0   ;# ns, after power-up and reset
 set edge 0.1          ;# ns, input edges
 set levels {spice/column.spice spice/array.spice spice/core.spice spice/macro.spice}
+set trim_netlist build/flow/bazot_trim.spice
+set trim_inputs {CAL CODE_SHIFT CODE_LOAD CODE_SI}
 set bits {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
 set inputs [concat CLK CE WE A0 A1 A2 A3 [lmap bit $bits {string cat DIN $bit}] SLEEP RESET_N]
 
@@ -24,14 +26,15 @@ proc edge_time {index} { expr {$::first_edge + $index * $::period} }
 # Levels of each input before every edge; inputs change half a period before the edge, while CLK is low.
 proc waveforms {cycles} {
     set levels [dict create]
-    foreach name [concat $::inputs CAL_BUSY CAL_FIRE] { dict set levels $name {} }
+    foreach name [concat $::inputs CAL_BUSY CAL_FIRE $::trim_inputs] { dict set levels $name {} }
     set index 0
     foreach cycle $cycles {
         set op [dict get $cycle op]
         set word [expr {[dict exists $cycle word] ? [dict get $cycle word] : 0}]
         set data [expr {[dict exists $cycle data] ? [dict get $cycle data] : 0}]
-        set values [dict create CE [expr {$op ni {idle fire}}] WE [expr {$op eq "write"}] RESET_N 1 \
-            CAL_BUSY [expr {$op eq "fire" || [dict exists $cycle busy]}] CAL_FIRE [expr {$op eq "fire"}]]
+        set values [dict create CE [expr {$op ni {idle fire cal}}] WE [expr {$op eq "write"}] RESET_N 1 \
+            CAL_BUSY [expr {$op eq "fire" || [dict exists $cycle busy]}] CAL_FIRE [expr {$op eq "fire"}] \
+            CAL [expr {$op eq "cal"}]]
         if {[dict exists $cycle ignored]} {
             dict set values CE 1
             dict set values WE [expr {[dict get $cycle ignored] eq "write"}]
@@ -76,9 +79,10 @@ proc clock_pwl {count {stop -1}} {
 }
 
 # DECK PARTS
-proc deck_head {title} {
+proc deck_head {title {trim 0}} {
     set text "$title\n* Typed out by scripts/benches.tcl; edit that script, then run it again.\n"
     foreach level $::levels { append text ".include $level\n" }
+    if {$trim} { append text ".include $::trim_netlist\n" }
     append text "\n* SIMULATION\n"
     append text "* A device whose terminals have not moved keeps its last evaluation; this saves about a sixth of a macro run.\n"
     append text ".option bypass=1\n"
@@ -108,18 +112,21 @@ proc drivers {cycles {skip {}} {clock_stop -1} {extra {}}} {
     return $text
 }
 
-proc macro_instance {{level macro}} {
+proc macro_instance {{level fixed}} {
     set pins [concat clk ce we a0 a1 a2 a3 [lmap bit $::bits {string cat din $bit}] [lmap bit $::bits {string cat dout $bit}] \
         sleep reset_n ready]
     if {$level eq "macro"} {
-        set text "\n* MACRO\nxmacro [join [lrange $pins 0 22]]\n+ [join [lrange $pins 23 end]] vpwr 0 bazot\n"
+        set text "\n* MACRO WITH ITS TRIM CONTROLLER\nxmacro [join [lrange $pins 0 22]]\n+ [join [lrange $pins 23 end]]"
+        append text " cal cal_busy cal_fail code_shift code_load code_si code_so vpwr 0 bazot\n"
+    } elseif {$level eq "fixed"} {
+        set text "\n* MACRO WITH CODES AT MID TRIM\nxmacro [join [lrange $pins 0 22]]\n+ [join [lrange $pins 23 end]] vpwr 0 bazot_fixed\n"
     } else {
         # Codes at the ends of the trim range: 0000 in even columns, 1111 in odd ones, HALF low.
         set code {}
         for {set column 0} {$column < 16} {incr column} {
             lappend code {*}[lrepeat 4 [expr {$column % 2 ? "tie_high" : "tie_low"}]]
         }
-        set text "\n* CORE WITH FIXED CODES\nxcore [join [lrange $pins 0 22]]\n+ [join [lrange $pins 23 end]] cal_busy cal_fire\n"
+        set text "\n* CORE WITH FIXED CODES\nxcore [join [lrange $pins 0 22]]\n+ [join [lrange $pins 23 end]] accept cal_busy cal_fire\n"
         append text "+ [join [lrange $code 0 31]]\n+ [join [lrange $code 32 end]] tie_low vpwr 0 core\n"
         append text "xtie 0 0 vpwr vpwr tie_high tie_low sky130_fd_sc_hd__conb_1\n"
     }
@@ -342,8 +349,8 @@ proc leakage {} {
     foreach index {0 1 2 3 4 5 6 7} { lappend cycles [dict create op idle sleep 1] }
     set asleep [expr {[edge_time 16] + 1}]
     set empty_stop [expr {[edge_time 19]}]
-    set text [deck_head "BAZOT leakage: whole macro in power-down, clock stopped"]
-    append text [drivers $cycles {} 17] [macro_instance]
+    set text [deck_head "BAZOT leakage: whole macro in power-down, clock stopped" 1]
+    append text [drivers $cycles {} 17 $::trim_inputs] [macro_instance macro]
     append text [discharge $asleep $empty_stop]
     append text "\n* CHECKS\n.control\nsave v(vpwr) i(vdd)\n[transient 0.2n [edge_time 24]]"
     append text "meas tran current avg i(vdd) from=[ns [edge_time 21]] to=[ns [edge_time 24]]\n"
@@ -358,8 +365,8 @@ proc power {} {
     set data 0x6C39
     set cycles [list [dict create op write word 1 data $data] [dict create op write word 14 data [expr {$data ^ 0xFFFF}]]]
     foreach index {0 1 2 3 4 5 6 7 8 9} { lappend cycles [dict create op read word [expr {$index % 2 ? 14 : 1}]] }
-    set text [deck_head "BAZOT read power: reads at 100 MHz with all sixteen outputs toggling"]
-    append text [drivers $cycles] [macro_instance]
+    set text [deck_head "BAZOT read power: reads at 100 MHz with all sixteen outputs toggling" 1]
+    append text [drivers $cycles {} -1 $::trim_inputs] [macro_instance macro]
     append text "\n* CHECKS\n.control\n[save_line "i(vdd)"][transient 0.2n [stop_time $cycles]]"
     append text "* Eight reads after two settling reads\n"
     append text "meas tran current avg i(vdd) from=[ns [edge_time 4]] to=[ns [edge_time 12]]\n"
@@ -416,6 +423,29 @@ proc firing {} {
     write_deck firing $text
 }
 
+# SEARCH ON TRANSISTORS
+# The trim controller's gate netlist searches column 0 in the whole macro. Every edge, the column's code, HALF,
+# CAL_FIRE, the control's report and DOUT0 are sampled 1 ns ahead of it, which is after the cycle's firing.
+proc search {} {
+    set cycles [list [dict create op idle] [dict create op cal]]
+    foreach index {0 1 2 3 4 5 6 7 8 9 10 11 12 13} { lappend cycles [dict create op idle] }
+    set probes [list code0 v(xmacro.code0) code1 v(xmacro.code1) code2 v(xmacro.code2) code3 v(xmacro.code3) \
+        half v(xmacro.half) fire v(xmacro.cal_fire) accept v(xmacro.accept) dout v(dout0)]
+    set text [deck_head "BAZOT trim search on transistors: column 0 through its four bits and end check" 1]
+    append text [drivers $cycles {} -1 $::trim_inputs] [macro_instance macro]
+    append text "\n* CHECKS\n.control\n[save_line [lmap {name vector} $probes {set vector}]]"
+    append text [transient 0.1n [stop_time $cycles]]
+    for {set index 1} {$index <= [llength $cycles]} {incr index} {
+        set time [ns [expr {[edge_time $index] - 1.0}]]
+        foreach {name vector} $probes { append text "meas tran ${name}_$index find $vector at=$time\n" }
+        append text "let code_$index = (code0_$index gt half) + 2 * (code1_$index gt half) + 4 * (code2_$index gt half) + 8 * (code3_$index gt half)\n"
+        foreach name {half fire accept dout} { append text "let ${name}_level_$index = ${name}_$index gt half\n" }
+        append text "print code_$index half_level_$index fire_level_$index accept_level_$index dout_level_$index\n"
+    }
+    append text ".endc\n.end\n"
+    write_deck search $text
+}
+
 march
 access
 wake
@@ -423,3 +453,4 @@ leakage
 power
 sleepcut
 firing
+search

@@ -50,7 +50,7 @@ proc array_level {} {
 
 # CORE
 proc core_level {} {
-    set ports [concat CLK CE WE [range A 4] [range DIN 16] [range DOUT 16] SLEEP RESET_N READY \
+    set ports [concat CLK CE WE [range A 4] [range DIN 16] [range DOUT 16] SLEEP RESET_N READY ACCEPT \
         CAL_BUSY CAL_FIRE [range CODE 64] HALF VPWR VSS]
     set text [header]
     append text [wrap [concat .subckt core $ports]] \n
@@ -59,7 +59,8 @@ proc core_level {} {
     append text [wrap [list xsequencer CLK SLEEP RESET_N busy hdr_b clamp rst_b READY iso VDDP VPWR VSS sequencer]] \n
     append text "\n* TIMING AND DECODE\n"
     append text [wrap [concat xcontrol CLK CE WE [range A 4] [range DIN 16] CAL_BUSY CAL_FIRE READY rst_b rbl \
-        [range al 4] [range dq 16] pre_b iso_b sae wen wlen rwl busy VDDP VSS control]] \n
+        [range al 4] [range dq 16] pre_b iso_b sae wen wlen rwl busy accepted VDDP VSS control]] \n
+    append text "xaccept_iso accepted iso VSS VSS VPWR VPWR ACCEPT sky130_fd_sc_hd__lpflow_inputiso0p_1\n"
     append text "xreplica rbl rwl pre_b VDDP VSS replica\n"
     append text [wrap [concat xrowdec [range al 4] wlen clamp [range wl 16] VDDP VSS rowdec]] \n
     append text "\n* ARRAY\n"
@@ -81,17 +82,33 @@ proc core_level {} {
 }
 
 # MACRO
-# The trim controller is not built yet, so the macro ties every code at mid trim (1000) with HALF low and no search.
+proc macro_ports {} {
+    concat CLK CE WE [range A 4] [range DIN 16] [range DOUT 16] SLEEP RESET_N READY
+}
+
+# The trim controller is the gate netlist of the OpenROAD flow, written out by Yosys.
 proc macro_level {} {
-    set ports [concat CLK CE WE [range A 4] [range DIN 16] [range DOUT 16] SLEEP RESET_N READY VPWR VSS]
+    set text [header]
+    append text [wrap [concat .subckt bazot [macro_ports] CAL CAL_BUSY CAL_FAIL CODE_SHIFT CODE_LOAD CODE_SI CODE_SO \
+        VPWR VSS]] \n
+    append text [wrap [concat xtrim CLK RESET_N CAL CODE_SHIFT CODE_LOAD CODE_SI READY accept [range DOUT 16] \
+        CAL_BUSY cal_fire CAL_FAIL half CODE_SO [range code 64] VPWR VSS bazot_trim]] \n
+    append text [wrap [concat xcore [macro_ports] accept CAL_BUSY cal_fire [range code 64] half VPWR VSS core]] \n
+    append text "\n* WIRE LOAD\n"
+    append text "* The controller sits beside the slices' far edge, about 30 um of metal 2 from the code buffers.\n"
+    foreach line [concat [range code 64] half cal_fire CAL_BUSY accept] {
+        append text "cwire_[string tolower $line] $line VSS {6e-15*cvpp_cor}\n"
+    }
+    append text ".ends bazot\n\n"
+
+    # Decks whose code lines never move hold every code at mid trim (1000) with HALF low, in place of the
+    # controller, so that they simulate half the devices.
     set code {}
     for {set column 0} {$column < 16} {incr column} { lappend code tie_low tie_low tie_low tie_high }
-    set text [header]
-    append text [wrap [concat .subckt bazot $ports]] \n
-    append text [wrap [concat xcore CLK CE WE [range A 4] [range DIN 16] [range DOUT 16] SLEEP RESET_N READY \
-        tie_low tie_low $code tie_low VPWR VSS core]] \n
+    append text [wrap [concat .subckt bazot_fixed [macro_ports] VPWR VSS]] \n
+    append text [wrap [concat xcore [macro_ports] accept tie_low tie_low $code tie_low VPWR VSS core]] \n
     append text "xtie VSS VSS VPWR VPWR tie_high tie_low sky130_fd_sc_hd__conb_1\n"
-    append text ".ends bazot\n"
+    append text ".ends bazot_fixed\n"
     return $text
 }
 

@@ -112,10 +112,10 @@ crossings: netlist
 	    --out build/signoff/make-crossings-passives
 	-signoff sim $(CONFIG) wake --corner ss_hot --at temp=-40 --out build/signoff/make-crossings-wake
 
-# The trim search on transistors: the whole macro with the controller's gate netlist, at tt with one mismatch
-# sample, through column 0's four bits and end check. It takes longer than CI can spare.
+# The trim search on transistors: the whole macro with the controller's gate netlist, at tt with two mismatch
+# samples, through column 0's four bits and end check. It takes longer than CI can spare.
 search-transistors: netlist build/flow/bazot_trim.spice
-	signoff sim benches/search.toml search --corner tt --samples 1 --out build/signoff/make-search
+	signoff sim benches/search.toml search -j 2 --corner tt --out build/signoff/make-search
 
 clean:
 	rm -rf build

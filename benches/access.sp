@@ -232,5 +232,7 @@ meas tran low_blb15 min v(xmacro.xcore.xarray.blb15) from=40n to=70n
 compose lows values low_bl0 low_blb0 low_bl1 low_blb1 low_bl2 low_blb2 low_bl3 low_blb3 low_bl4 low_blb4 low_bl5 low_blb5 low_bl6 low_blb6 low_bl7 low_blb7 low_bl8 low_blb8 low_bl9 low_blb9 low_bl10 low_blb10 low_bl11 low_blb11 low_bl12 low_blb12 low_bl13 low_blb13 low_bl14 low_blb14 low_bl15 low_blb15
 let read_bitline_pct = vecmin(lows) / supply * 100
 print read_bitline_pct
+* Column 0 through the reads, for the datasheet's read waveform
+wrdata read_waveform.txt v(clk) v(xmacro.xcore.sae) v(xmacro.xcore.xarray.bl0) v(xmacro.xcore.xarray.blb0) v(dout0)
 .endc
 .end

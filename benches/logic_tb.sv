@@ -135,6 +135,36 @@ module logic_tb;
         cycles(4);
     endtask
 
+    // CODES AROUND A FIRING
+    // Codes and HALF must hold from the falling edge ahead of an accepted firing edge until the
+    // falling edge after it, so the slices precharge at the new code and no latch sees it move.
+    int   firings_watched = 0;
+    int   firings_moved = 0;
+    logic [64:0] settled;
+    logic [64:0] before_firing;
+
+    always @(negedge CLK) settled = {dut.half, dut.code};
+
+    always @(posedge CLK) begin
+        #0.05;
+        if (dut.go === 1'b1 && CAL_BUSY === 1'b1) begin
+            before_firing = settled;
+            firings_watched++;
+            @(negedge CLK);
+            if ({dut.half, dut.code} !== before_firing) firings_moved++;
+        end
+    end
+
+    task automatic case_firing_codes;
+        string name = "firing_codes";
+        begin_case(name);
+        if (firings_watched == 0) fail(name, "no accepted firing was watched");
+        if (firings_moved != 0)
+            fail(name, $sformatf("codes or HALF moved around %0d of %0d firings", firings_moved, firings_watched));
+        $display("note %s %0d accepted firings watched", name, firings_watched);
+        end_case(name);
+    endtask
+
     // SAMPLING WINDOW MONITOR
     // Counts the firing edges on which the control and the trim's own READY sample disagree.
     bit watch_window = 0;
@@ -451,6 +481,7 @@ module logic_tb;
         case_reset();
         case_readback();
         case_busy();
+        case_firing_codes();
         $display("done");
         $finish(0);
     end

@@ -282,7 +282,10 @@ proc access {} {
     }
     append text "compose lows values [join $lows]\n"
     append text "let read_bitline_pct = vecmin(lows) / supply * 100\n"
-    append text "print read_bitline_pct\n.endc\n.end\n"
+    append text "print read_bitline_pct\n"
+    append text "* Column 0 through the reads, for the datasheet's read waveform\n"
+    append text "wrdata read_waveform.txt v(clk) v(xmacro.xcore.sae) v(xmacro.xcore.xarray.bl0) v(xmacro.xcore.xarray.blb0) v(dout0)\n"
+    append text ".endc\n.end\n"
     write_deck access $text
 }
 

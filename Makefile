@@ -9,7 +9,7 @@ CONFIG := signoff/bazot.toml
 CORNER ?= tt
 JOBS ?= 5
 
-.PHONY: all netlist schematics generated check-generated layout layout-png test tcltest signoff wake-phases sleepcut-corners trim-corners crossings search-transistors clean
+.PHONY: all netlist schematics generated check-generated layout layout-png datasheet-plots test tcltest signoff wake-phases sleepcut-corners trim-corners crossings search-transistors noise clean
 .DELETE_ON_ERROR:
 
 all: netlist
@@ -74,6 +74,10 @@ layout:
 layout-png: layout
 	$(PYTHON_EXE) scripts/slice_png.py build/layout/colslice.gds doc/colslice.png
 
+# The datasheet's plots from the last signoff run of the macro: trim curve, read waveform, access and decision.
+datasheet-plots:
+	tclsh scripts/datasheet_plots.tcl build/signoff/bazot doc
+
 # TESTS
 test: netlist layout check-generated tcltest signoff
 
@@ -116,6 +120,10 @@ crossings: netlist
 # samples, through column 0's four bits and end check. It takes longer than CI can spare.
 search-transistors: netlist build/flow/bazot_trim.spice
 	signoff sim benches/search.toml search -j 2 --corner tt --out build/signoff/make-search
+
+# The sense amplifier's input-referred noise, an estimate from .noise at the latch's balanced point at tt.
+noise: netlist layout
+	signoff sim benches/noise.toml noise --corner tt --out build/signoff/make-noise
 
 clean:
 	rm -rf build

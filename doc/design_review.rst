@@ -27,9 +27,9 @@ First review
      - A half-step unit on one latch node, switched by ``HALF`` during the
        search, makes the search round. A column that ends at 0000 or 1111 is
        fired once more and an outward decision sets ``CAL_FAIL``.
-     - trim bench (30 samples, search with ``HALF``); the end-of-range check
-       is in the search script and its tests. The logic bench cases wait for
-       the trim controller.
+     - trim bench (30 samples, search with ``HALF``); logic bench cases
+       ``spread``, ``range_ends`` and ``beyond_range`` on the trim controller
+       and the model
    * - 2
      - The gain of a load-imbalance trim follows the latch pair's overdrive at
        firing and spreads by 1.4 to 1.6 over the corners, against the 1.125
@@ -89,16 +89,15 @@ First review
      - serious
      - hvt pull-ups in the cell, at most 50 um of header (48 um drawn), and a
        2.3 uA budget for the trim controller.
-     - leakage bench at ff_hot; the trim controller's gate netlist is not
-       built yet and is on the pending list
+     - leakage bench at ff_hot with the trim controller's gate netlist in
+       the macro
    * - 10
      - The trim controller had no reset, so its outputs start unknown and it
        can wake inside a search.
      - serious
      - ``RESET_N`` puts it in idle with every code at 1000; the search pauses
        while ``READY`` is low.
-     - not built yet: the reset test and the logic bench are on the pending
-       list
+     - reset test; logic bench cases ``sleep_search`` and ``reset_search``
 
 Second review
 -------------
@@ -133,9 +132,11 @@ Second review
      - The trim codes change during the firing that they are meant to set, and
        the injected charge is ten times a trim step.
      - serious
-     - The trim controller must update the codes and ``HALF`` in one cycle
-       with precharge on and fire in the next.
-     - not built yet: on the pending list with the trim controller
+     - The trim controller updates the codes and ``HALF`` on the edge that
+       starts a precharge cycle and fires on the next edge.
+     - logic bench case ``firing_codes``, which watches codes and ``HALF``
+       from the falling edge ahead of every accepted firing to the falling
+       edge after it
    * - 4
      - With the headers off, VDDP falls only by leakage, so a wake bench of
        practical length never ramps VDDP from 0 V.
@@ -152,6 +153,72 @@ Second review
        gated by ``READY``.
      - wake bench with the edge just before ``READY``; a phase sweep as a
        make target
+
+Review of the layout, trim controller and model sections
+--------------------------------------------------------
+
+Once the first circuit had run, the sections of the plan on the slice layout, the trim controller, the model
+and the datasheet were reviewed by one reviewer with the specification, the plan and the measured results. The
+numbers follow the plan's own review table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - ``READY`` rises at wake without reference to ``CLK``, so the control's
+       go latch and the trim controller's flip-flops can disagree on one
+       edge. The controller then decides on the DOUT of the previous firing
+       and leaves a column two to four steps off with ``CAL_FAIL`` low.
+     - serious
+     - The control reports every edge that it accepted (``ACCEPT`` holds the
+       go latch of the last edge and reaches VDD through an isolation cell).
+       The controller decides only after a reported firing and fires again
+       otherwise. Its own sample of ``READY`` only pauses the firings. The
+       model accepts edges by the same rule.
+     - logic bench case ``ready_window``, which counts edges refused by the
+       control and counted by the controller and the other way round;
+       ``make search-transistors``
+   * - 12
+     - Sixty-four code flip-flops clocked in every cycle cost about 0.33 mW
+       at 100 MHz, which would take the read power over 1 mW.
+     - serious
+     - The controller's clock passes the PDK's clock gate
+       (``sky130_fd_sc_hd__dlclkp_1``), enabled only for ``CAL``,
+       ``CAL_BUSY``, ``CODE_SHIFT`` and the reset release.
+     - power bench at tt with the controller's gate netlist in the macro
+   * - 13
+     - The trim reach at fs_hot has one trim unit of margin, and an extra
+       drain strip or wire on one latch node takes one direction under
+       40 mV.
+     - serious
+     - Equal drain strips on both latch nodes, code buffers beyond the trim
+       units, the fixed latch load cut by the extracted wiring, and a
+       project row on the systematic offset at mid trim.
+     - trimcurve on the extracted slice at every corner; project row
+       ``offset_mid_trim``
+   * - 14
+     - The search never runs against the transistor macro, so a code order
+       or DOUT sense that the RTL and the model share but the transistors do
+       not passes every bench and sends every column to 0000 or 1111.
+     - serious
+     - One whole-macro transistor run of the search with the controller's
+       gate netlist, and the model bench compares the model's decisions at
+       codes 0, 8 and 15 with the slice's.
+     - ``make search-transistors``; model bench at every corner
+   * - 15
+     - The code bits are both the shift chain and the live trim, so reading
+       them out with ``CODE_SI`` low leaves every column at 0000.
+     - moderate
+     - ``CODE_SHIFT`` rotates the chain, so 64 shifts read the codes and leave
+       them in place. ``CODE_LOAD`` selects ``CODE_SI`` to load stored
+       codes.
+     - logic bench case ``readback``
 
 Review of the first circuit
 ---------------------------

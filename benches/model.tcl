@@ -89,7 +89,7 @@ proc access_drivers {} {
     join $lines \n
 }
 
-proc sense_deck {config} {
+proc sense_deck {config full} {
     global period reads data_bit0
     set half [expr {[dict get $config vdd] / 2.0}]
     set text [deck_head $config "* BAZOT model: clock to sense enable, latch split and output latch in column 0"]
@@ -155,6 +155,7 @@ vready ready 0 pwl(0 0 10n 0 10.1n {vdd})
         append text ".meas tran t_sae_$index trig v(clk) val=$half td=$td rise=1 targ v(sae) val=$half td=$td rise=1\n"
         append text ".meas tran sl_$index find $sl when v(sae)=$half td=$td rise=1\n"
         append text ".meas tran slb_$index find $slb when v(sae)=$half td=$td rise=1\n"
+        if {!$full} continue
         append text ".meas tran t_decide_$index trig v(sae) val=$half td=$td rise=1 targ v($output) val=$half td=$td rise=1\n"
         append text ".meas tran t_out_$index trig v($output) val=$half td=$td rise=1 targ v(dout0) val=$half td=$td $dout_edge=1\n"
         append text ".meas tran t_column_$index trig v(clk) val=$half td=$td rise=1 targ v(dout0) val=$half td=$td $dout_edge=1\n"
@@ -165,35 +166,37 @@ vready ready 0 pwl(0 0 10n 0 10.1n {vdd})
     return $text
 }
 
-proc sense {config} {
+# The split is signed toward the stored bit, so a latch that would decide wrong gives a negative one.
+proc sense {config full} {
     global data_bit0
-    set log [simulate $config sense [sense_deck $config]]
+    set log [simulate $config sense [sense_deck $config $full]]
     set names {}
     foreach {index bit} $data_bit0 {
-        lappend names t_sae_$index sl_$index slb_$index t_decide_$index t_out_$index t_column_$index
+        lappend names t_sae_$index sl_$index slb_$index
+        if {$full} {
+            lappend names t_decide_$index t_out_$index t_column_$index
+        }
     }
     set figures [model::read_figures $log $names]
 
-    set t_sae {}
-    set splits {}
-    set t_decide {}
-    set t_out {}
-    set t_column {}
+    set result [dict create]
     foreach {index bit} $data_bit0 {
         set split [expr {1e3 * ([dict get $figures sl_$index] - [dict get $figures slb_$index])}]
-        # Column 0 reads 1 with SL above SLB.
-        if {($split > 0) != $bit} {
-            error "sense: latch split of [format %.1f $split] mV at SAE on edge $index points away from the stored bit $bit"
+        dict lappend result splits [expr {$bit ? $split : -$split}]
+        foreach name {t_sae t_decide t_out t_column} {
+            if {[dict exists $figures ${name}_$index]} {
+                dict lappend result $name [expr {1e9 * [dict get $figures ${name}_$index]}]
+            }
         }
-        lappend splits [expr {abs($split)}]
-        lappend t_sae [expr {1e9 * [dict get $figures t_sae_$index]}]
-        lappend t_decide [expr {1e9 * [dict get $figures t_decide_$index]}]
-        lappend t_out [expr {1e9 * [dict get $figures t_out_$index]}]
-        lappend t_column [expr {1e9 * [dict get $figures t_column_$index]}]
     }
-    dict create t_sae_ns [model::largest $t_sae] dv_sae_mv [model::smallest $splits] \
-        t_out_ns [model::largest $t_out] decision_column_ns [model::largest $t_decide] \
-        access_column_ns [model::largest $t_column]
+    set timing [dict create t_sae_ns [model::largest [dict get $result t_sae]] \
+        dv_sae_mv [model::smallest [dict get $result splits]]]
+    if {$full} {
+        dict set timing t_out_ns [model::largest [dict get $result t_out]]
+        dict set timing decision_column_ns [model::largest [dict get $result t_decide]]
+        dict set timing access_column_ns [model::largest [dict get $result t_column]]
+    }
+    return $timing
 }
 
 # DECISION TIME OF THE SLICE
@@ -240,7 +243,7 @@ proc decision_deck {config splits} {
 
 proc decision_fit {config} {
     global splits_mv
-    set log [simulate $config decision [decision_deck $config $splits_mv]]
+    set log [simulate $config fit [decision_deck $config $splits_mv]]
     set names {}
     for {set index 0} {$index < 2 * [llength $splits_mv]} {incr index} {
         lappend names sl_$index slb_$index t_decide_$index
@@ -364,11 +367,14 @@ proc main {mode} {
     }
     set config [kit_copy [offset::slice::setup]]
 
-    set timing [sense $config]
-    foreach name {t_sae_ns dv_sae_mv t_out_ns decision_column_ns access_column_ns} {
-        puts [format "%s = %.4f" $name [dict get $timing $name]]
+    set timing [sense $config [expr {$mode eq "full"}]]
+    dict for {name value} $timing {
+        puts [format "%s = %.4f" $name $value]
     }
     if {$mode eq "sense"} return
+    if {[dict get $timing dv_sae_mv] <= 0} {
+        error "the latch split at SAE points away from the stored bit"
+    }
 
     set fit [decision_fit $config]
     foreach point [dict get $fit points] index {0 1 2} {

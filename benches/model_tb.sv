@@ -102,6 +102,9 @@ module model_tb;
         .cal_busy(shadow_busy), .cal_fire(shadow_fire), .cal_fail(shadow_fail), .half(shadow_half),
         .code_so(shadow_so), .code(shadow_code));
 
+    // The controller's end-check flag stays set through the LOAD cycle of the next column.
+    localparam logic [1:0] LOAD = 2'd1;
+
     logic        decision [0:2];
     logic [63:0] readback;
     logic [63:0] expected_code;
@@ -137,11 +140,11 @@ module model_tb;
         @(posedge clk);
         @(negedge clk);
         cal = 1'b0;
-        wait (shadow.column == 4'd0 && shadow.end_check);
+        wait (shadow.column == 4'd0 && shadow.end_check && shadow.state != LOAD);
         dut.offset_mv[0] = THRESHOLD_MV;
         wait (shadow.column == 4'd1);
         decision[0] = dout[0];
-        wait (shadow.column == 4'd1 && shadow.end_check);
+        wait (shadow.column == 4'd1 && shadow.end_check && shadow.state != LOAD);
         dut.offset_mv[1] = THRESHOLD_MV;
         wait (shadow.column == 4'd2);
         decision[1] = dout[1];

@@ -103,7 +103,7 @@ module model_tb;
         .code_so(shadow_so), .code(shadow_code));
 
     // The controller's end-check flag stays set through the LOAD cycle of the next column.
-    localparam logic [1:0] LOAD = 2'd1;
+    localparam logic [2:0] LOAD = 3'd1;
 
     logic        decision [0:2];
     logic [63:0] readback;

@@ -132,11 +132,12 @@ and loaded back later.
 2. Wait for READY.
 3. Hold CAL high for one rising edge of CLK. CAL_BUSY rises after that edge.
 4. Keep CLK running until CAL_BUSY falls. For each column from 0 to 15 the controller sets the column's code
-   to 1000 with HALF high, then tries the bits most significant first. Each trial takes two cycles: the code
-   changes on the edge that starts a precharge cycle, and the next edge fires every amplifier with the
-   wordlines off and the bitlines equalized. A column that ends at 0000 or 1111 is fired once more at that
-   code with HALF low. The search takes at most 177 cycles, 1.77 us at 100 MHz, plus any firing that has to
-   be repeated.
+   to 1000 with HALF high, then tries the bits most significant first. Each trial takes three cycles: the
+   code changes on the edge that starts a precharge cycle, the next edge fires every amplifier with the
+   wordlines off and the bitlines equalized, and the edge after that samples the column's DOUT, which is
+   decided on the following edge. A column that ends at 0000 or 1111 is fired once more at that code with
+   HALF low. The search takes at most 257 cycles, 2.57 us at 100 MHz, plus any firing that has to be
+   repeated.
 5. Read CAL_FAIL. It is high if any column's offset lies beyond the trim range, and stays high until RESET_N or
    the next CAL. Such a column is left at its end code.
 

@@ -384,6 +384,35 @@ the same, and so were the device order and the port lists. The slice drawn
 then still had pull-ups of 1/0.3 um and a fixed load of 2/0.72 um. Both were
 changed later on the drawing itself.
 
+Trim controller
+---------------
+
+- The first cut of ``bazot_trim`` selected each column's code with a
+  variable part-select in three places, so every code bit had its own copy of
+  the search logic. Yosys gave 807 cells against a plan of 64 flip-flops and
+  100 to 150 gates, and the gate netlist would have doubled the device count
+  of the power and leakage testbenches. Fix: at most one column's code is
+  written on an edge, through one column decoder and one multiplexer for each
+  bit, and the next column's code is set to 1000 in a cycle of its own (LOAD).
+  The same Yosys run then gave 475 cells.
+- The decision was taken on the edge after the firing, straight from DOUT.
+  DOUT settles up to 3 ns after the firing edge, and the column select, the
+  end-code test and the write into the code flops took 4.7 ns more at the slow
+  Liberty corner (ss, 1.60 V, 100 C), so a 6 ns cycle missed setup by 2.07 ns
+  in OpenSTA on a Yosys netlist. Fix: the edge after the firing only samples
+  the column's DOUT and the control's report into two flip-flops, and the
+  next edge decides. A trial takes three cycles, and a whole search at most
+  257 cycles (2.57 us at 100 MHz, against 2 us in the plan).
+- The model bench's testbench waits for the controller's end-check flag of
+  column 1. That flag is cleared only in the LOAD cycle of the next column, so
+  the wait ended one column early and the bench moved column 1's offset before
+  its search. Fix: the wait also requires that the controller is past LOAD.
+- A first transistor run of the search used a netlist that Yosys had mapped
+  without a clock tree or hold repair. One clock gate drove all 81 flip-flops,
+  and the third trial left column 0 at 0110 where the RTL and the gate-level
+  Icarus run of the same netlist give 1001. The netlist of the OpenROAD flow,
+  with its clock tree and hold buffers, replaced it in the testbenches.
+
 Runs outside CI
 ---------------
 

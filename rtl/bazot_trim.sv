@@ -20,10 +20,12 @@ module bazot_trim (
     localparam logic [3:0] MID = 4'b1000;
     localparam logic [3:0] FULL = 4'b1111;
 
-    typedef enum logic [1:0] {IDLE, LOAD, SET, WAIT} state_t;
+    typedef enum logic [2:0] {IDLE, LOAD, SET, WAIT, DECIDE} state_t;
 
     state_t     state;
     logic       ready_seen;
+    logic       fired;          // the control accepted the last firing
+    logic       keep;           // that firing's decision in the column under search
     logic [3:0] column;
     logic [1:0] bit_index;
     logic       end_check;
@@ -49,16 +51,18 @@ module bazot_trim (
     sky130_fd_sc_hd__dlclkp_1 clock_gate (.CLK(clk), .GATE(enable), .GCLK(gclk));
 
     // DECISION OF THE COLUMN UNDER SEARCH
+    // DOUT settles up to 3 ns after the firing edge, and the column select alone takes 2 ns at the
+    // slow corner, so the firing is sampled on the next edge and decided one edge later.
     logic [3:0] current;
     logic [3:0] trial_bit;
     logic [3:0] kept;
-    logic       keep;
+    logic       ends;
     logic       outward;
 
     assign current   = code[4*column +: 4];
     assign trial_bit = 4'b0001 << bit_index;
-    assign keep      = dout[column];
     assign kept      = keep ? current : current & ~trial_bit;
+    assign ends      = kept == 4'b0000 || kept == FULL;
     assign outward   = (current == 4'b0000 && !keep) || (current == FULL && keep);
 
     // CODE WRITE
@@ -68,7 +72,7 @@ module bazot_trim (
     logic [3:0] written;
     logic       shift;
 
-    assign write   = state == LOAD || (state == WAIT && accepted && !end_check);
+    assign write   = state == LOAD || (state == DECIDE && fired && !end_check);
     assign written = state == LOAD ? MID : (bit_index != 2'd0 ? kept | (trial_bit >> 1) : kept);
     assign shift   = state == IDLE && !cal && code_shift;
     assign code_so = code[0];
@@ -101,6 +105,8 @@ module bazot_trim (
             cal_fire  <= 1'b0;
             cal_fail  <= 1'b0;
             half      <= 1'b0;
+            fired     <= 1'b0;
+            keep      <= 1'b0;
         end else begin
             case (state)
                 IDLE:
@@ -129,16 +135,22 @@ module bazot_trim (
                         cal_fire <= ready_seen;
                     end
 
+                WAIT: begin
+                    state <= DECIDE;
+                    fired <= accepted;
+                    keep  <= dout[column];
+                end
+
                 // Only a firing that the control accepted is decided; any other is repeated.
-                WAIT:
-                    if (!accepted) begin
+                DECIDE:
+                    if (!fired) begin
                         state    <= SET;
                         cal_fire <= ready_seen;
                     end else if (!end_check && bit_index != 2'd0) begin
                         state     <= SET;
                         cal_fire  <= ready_seen;
                         bit_index <= bit_index - 2'd1;
-                    end else if (!end_check && (kept == 4'b0000 || kept == FULL)) begin
+                    end else if (!end_check && ends) begin
                         state     <= SET;
                         cal_fire  <= ready_seen;
                         end_check <= 1'b1;

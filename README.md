@@ -9,26 +9,27 @@ the latch load trims each amplifier's offset. PMOS sleep headers switch off the 
 array keeps its data on the always-on supply.
 
 ```
- CLK CE WE ADDR DIN          SLEEP RESET_N               CODE[63:0] HALF CAL_BUSY CAL_FIRE
-   |                            |                          (tied at the macro until the trim
- +-v---------------------+   +--v---------------------+     controller exists)
- | control (VDDP)        |<--| sequencer (VDD)        |          |
- | address and data      |   | SLEEP on CLK, wake on  |          |
- | latches, self-timed   |   | SLEEP low, clamps,     |          |
- | chain, replica column |   | headers, READY         |          |
- +--+--------+-----------+   +---+--------------------+          |
-    | AL     | PRE_B ISO_B SAE WEN WLEN    | HDR_B CLAMP          |
- +--v-----+  |   +--------------------+  +-v------+               |
- | rowdec |==WL=>| array 16 x 16 (VDD) |  | header |  VDD -> VDDP |
- | clamps |  |   +---------+----------+  +--------+               |
- +--------+  |             | BL/BLB x16                           |
-             |   +---------v-----------------------------------+  |
-             +-->| colslice x16 (VDDP): precharge, isolation,  |<-+
-                 | latch with trim, write driver               |
-                 +---------+-----------------------------------+
-                           | Q/QB x16 through isolation cells
-                 +---------v----------+
-                 | doutlatch x16 (VDD)|--> DOUT[15:0]
+ CLK CE WE ADDR DIN          SLEEP RESET_N               CAL CODE_SHIFT CODE_LOAD CODE_SI
+   |                            |                          |      |
+ +-v---------------------+   +--v---------------------+  +-v------v---------------+
+ | control (VDDP)        |<--| sequencer (VDD)        |->| bazot_trim (VDD, RTL)  |
+ | address and data      |   | SLEEP on CLK, wake on  |  | binary search, 64 code |
+ | latches, self-timed   |   | SLEEP low, clamps,     |  | bits, serial port,     |
+ | chain, replica column |   | headers, READY         |  | clock gate, CAL_FAIL   |
+ | ACCEPT report --------+---+------------------------+->|                        |
+ +--+--------+-----------+   +---+--------------------+  +--+-----------------^---+
+    | AL     | PRE_B ISO_B SAE WEN WLEN    | HDR_B CLAMP     | CODE HALF        | DOUT
+ +--v-----+  |   +--------------------+  +-v------+          | CAL_FIRE         |
+ | rowdec |==WL=>| array 16 x 16 (VDD) |  | header |          |                  |
+ | clamps |  |   +---------+----------+  +--------+          |                  |
+ +--------+  |             | BL/BLB x16                      |                  |
+             |   +---------v-----------------------------+   |                  |
+             +-->| colslice x16 (VDDP): precharge,       |<--+                  |
+                 | isolation, latch with trim, write     |                      |
+                 +---------+-----------------------------+                      |
+                           | Q/QB x16 through isolation cells                   |
+                 +---------v----------+                                         |
+                 | doutlatch x16 (VDD)|--> DOUT[15:0] --------------------------+
                  +--------------------+
 ```
 

@@ -9,7 +9,7 @@ CONFIG := signoff/bazot.toml
 CORNER ?= tt
 JOBS ?= 5
 
-.PHONY: all netlist schematics generated check-generated layout layout-png test tcltest signoff wake-phases sleepcut-corners trim-corners crossings clean
+.PHONY: all netlist schematics generated check-generated layout layout-png flow flow-check test tcltest signoff wake-phases sleepcut-corners trim-corners crossings clean
 .DELETE_ON_ERROR:
 
 all: netlist
@@ -74,6 +74,34 @@ layout:
 layout-png: layout
 	$(PYTHON_EXE) scripts/slice_png.py build/layout/colslice.gds doc/colslice.png
 
+# TRIM CONTROLLER
+# The stock OpenROAD flow takes the RTL to a routed block under build/flow; the SPICE netlist of its final
+# netlist goes into the leakage and power benches.
+FLOW_WORK := build/flow
+FLOW_RESULTS := $(FLOW_WORK)/results/sky130hd/bazot_trim/base
+FLOW_SOURCES := rtl/bazot_trim.sv flow/config.mk flow/bazot_trim.sdc flow/padding.tcl
+FLOW_CORES ?= 2
+ORFS := $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath flow/config.mk) \
+    WORK_HOME=$(abspath $(FLOW_WORK)) NUM_CORES=$(FLOW_CORES)
+
+flow:
+	rm -rf $(FLOW_WORK)
+	$(MAKE) $(FLOW_RESULTS)/6_final.odb
+
+$(FLOW_RESULTS)/6_final.odb $(FLOW_RESULTS)/6_final.v &: $(FLOW_SOURCES)
+	rm -rf $(FLOW_WORK)/logs $(FLOW_WORK)/objects $(FLOW_WORK)/reports $(FLOW_WORK)/results
+	$(ORFS) finish
+
+build/flow/bazot_trim.spice: $(FLOW_RESULTS)/6_final.v flow/spice.tcl
+	yosys -q -c flow/spice.tcl
+
+# Reset and four loading shifts on the routed netlist at tt, outside CI.
+flow-check: build/flow/bazot_trim.spice
+	mkdir -p build/flow-check
+	ngspice -b flow/check.sp > build/flow-check/check.log 2>&1
+	grep '^wrong_' build/flow-check/check.log
+	grep -q '^flow_check_wrong = 0$$' build/flow-check/check.log
+
 # TESTS
 test: netlist layout check-generated tcltest signoff
 
@@ -81,7 +109,7 @@ tcltest:
 	tclsh tests/all.tcl
 
 # A whole-macro run holds about 4 GB, so JOBS bounds the runs that share the machine's memory.
-signoff: netlist
+signoff: netlist build/flow/bazot_trim.spice
 	set -e; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
 	    signoff run -j $(JOBS) $$config; \

@@ -1,0 +1,131 @@
+# Cell-level SPICE netlist of the routed trim controller, for the macro's transistor benches.
+yosys -import
+
+set results build/flow/results/sky130hd/bazot_trim/base
+set output build/flow/bazot_trim.spice
+set kit_spice $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+set power {VPWR VPWR VPB VPWR VGND VGND VNB VGND}
+
+proc read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# KIT SUBCIRCUITS
+# {name {pins transistors}}, with continuation lines joined.
+proc kit_subcircuits {path} {
+    set found {}
+    set name ""
+    foreach line [split [string map {"\n+" " "} [read_text $path]] \n] {
+        if {[regexp -nocase {^\.subckt\s+(\S+)\s*(.*)$} $line -> name pins]} {
+            dict set found $name [list $pins 0]
+        } elseif {[regexp -nocase {^\.ends} $line]} {
+            set name ""
+        } elseif {$name ne "" && [regexp -nocase {^[xm]} $line]} {
+            dict set found $name [list [lindex [dict get $found $name] 0] 1]
+        }
+    }
+    return $found
+}
+
+set netlist [read_text $results/6_final.v]
+set kit [kit_subcircuits $kit_spice]
+set used [lsort -unique [regexp -all -inline {sky130_fd_sc_hd__\w+} $netlist]]
+
+# Blackboxes in the pin order of the kit's subcircuits, which write_spice keeps.
+set boxes ""
+foreach cell $used {
+    if {![dict exists $kit $cell]} { error "$cell has no subcircuit in $kit_spice" }
+    set pins [lindex [dict get $kit $cell] 0]
+    append boxes "(* blackbox *)\nmodule $cell ([join $pins {, }]);\n"
+    foreach pin $pins { append boxes "  inout $pin;\n" }
+    append boxes "endmodule\n"
+}
+set box_file build/flow/kit_cells.v
+set channel [open $box_file w]
+puts -nonewline $channel $boxes
+close $channel
+
+read_verilog $box_file
+read_verilog $results/6_final.v
+yosys rename bazot_trim bazot_trim_routed
+
+# PORT ORDER
+# The macro instantiates the block by position, so the wrapper fixes the order and names every bit.
+proc bits {name count} {
+    set names {}
+    for {set index 0} {$index < $count} {incr index} { lappend names $name$index }
+    return $names
+}
+set inputs [concat {clk reset_n cal code_shift code_load code_si ready accepted} [bits dout 16]]
+set outputs [concat {cal_busy cal_fire cal_fail half code_so} [bits code 64]]
+set ports [concat $inputs $outputs VPWR VGND]
+
+set wrapper "module bazot_trim ([join $ports {, }]);\n"
+foreach port $inputs { append wrapper "  input $port;\n" }
+foreach port $outputs { append wrapper "  output $port;\n" }
+append wrapper "  inout VPWR;\n  inout VGND;\n  bazot_trim_routed routed (\n"
+set connections {}
+foreach port {clk reset_n cal code_shift code_load code_si ready accepted cal_busy cal_fire cal_fail half code_so} {
+    lappend connections "    .$port\($port\)"
+}
+lappend connections "    .dout\(\{[join [lreverse [bits dout 16]] {, }]\}\)"
+lappend connections "    .code\(\{[join [lreverse [bits code 64]] {, }]\}\)"
+append wrapper "[join $connections ",\n"]);\nendmodule\n"
+set wrapper_file build/flow/bazot_trim_ports.v
+set channel [open $wrapper_file w]
+puts -nonewline $channel $wrapper
+close $channel
+
+read_verilog $wrapper_file
+hierarchy -top bazot_trim
+flatten
+
+# opt_clean merges the wrapper's wires into the cells' nets, so write_spice needs no jumpers.
+opt_clean -purge
+yosys cd bazot_trim
+
+# SUPPLIES
+# Tap and fill cells hold no transistors and are left out. Body pins go to the rails.
+foreach cell $used {
+    lassign [dict get $kit $cell] pins transistors
+    if {!$transistors} {
+        delete t:$cell
+        continue
+    }
+    foreach instance [tee -q -s result.string select -list t:$cell] {
+        set instance [lindex [split $instance /] end]
+        foreach pin $pins {
+            if {[dict exists $power $pin]} { connect -port $instance $pin [dict get $power $pin] }
+        }
+    }
+}
+yosys cd ..
+
+setattr -mod -unset top bazot_trim
+write_spice -pos VPWR -neg VGND $output.body
+
+# TITLE AND CHECK
+# write_spice writes the subcircuit lines in capitals.
+set body [string map {".SUBCKT " ".subckt " ".ENDS " ".ends "} [read_text $output.body]]
+file delete $output.body
+set expected ".subckt bazot_trim [join $ports]"
+if {![regexp -line {^\.subckt bazot_trim .*$} $body line] || $line ne $expected} {
+    error "subcircuit line differs from the port order: [expr {[info exists line] ? $line : {none}}]"
+}
+# The tree's dummy loads leave outputs open. Any other open pin is an error.
+set outputs {X Y Q Q_N GCLK COUT SUM HI LO}
+foreach line [split $body \n] {
+    if {![string match X* $line] || ![string match *_NC* $line]} continue
+    set nodes [lrange $line 1 end-1]
+    set pins [lindex [dict get $kit [lindex $line end]] 0]
+    foreach node $nodes pin $pins {
+        if {[string match _NC* $node] && $pin ni $outputs} { error "open input $pin in: $line" }
+    }
+}
+set channel [open $output w]
+puts $channel "* bazot_trim cells, generated by flow/spice.tcl from the routed netlist 6_final.v"
+puts -nonewline $channel $body
+close $channel

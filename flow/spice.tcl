@@ -23,7 +23,7 @@ proc kit_subcircuits {path} {
             dict set found $name [list $pins 0]
         } elseif {[regexp -nocase {^\.ends} $line]} {
             set name ""
-        } elseif {$name ne "" && [regexp -nocase {^[xm]} $line]} {
+        } elseif {$name ne "" && [regexp -nocase {^[xmd]} $line]} {
             dict set found $name [list [lindex [dict get $found $name] 0] 1]
         }
     }
@@ -88,7 +88,7 @@ opt_clean -purge
 yosys cd bazot_trim
 
 # SUPPLIES
-# Tap and fill cells hold no transistors and are left out. Body pins go to the rails.
+# Tap and fill cells hold no devices and are left out. Body pins go to the rails.
 foreach cell $used {
     lassign [dict get $kit $cell] pins transistors
     if {!$transistors} {

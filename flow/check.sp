@@ -5,6 +5,7 @@
 .temp 27
 
 .param vdd = 1.8
+.options klu
 
 * SUPPLY AND CLOCK
 * Rising edges at 5, 15, 25 ns and so on; the inputs move while CLK is low.
@@ -33,55 +34,65 @@ XDUT clk reset_n cal code_shift code_load code_si ready accepted
 + vpwr 0 bazot_trim
 
 .control
-set num_threads=1
-option klu
-tran 0.05n 110n
+* Only the measured nodes are kept, since every internal node of the cells would take gigabytes.
+save v(code_so)
+save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10)
+save v(code11) v(code12) v(code13) v(code14) v(code15) v(code16) v(code17) v(code18) v(code19) v(code20)
+save v(code21) v(code22) v(code23) v(code24) v(code25) v(code26) v(code27) v(code28) v(code29) v(code30)
+save v(code31) v(code32) v(code33) v(code34) v(code35) v(code36) v(code37) v(code38) v(code39) v(code40)
+save v(code41) v(code42) v(code43) v(code44) v(code45) v(code46) v(code47) v(code48) v(code49) v(code50)
+save v(code51) v(code52) v(code53) v(code54) v(code55) v(code56) v(code57) v(code58) v(code59) v(code60)
+save v(code61) v(code62) v(code63)
+tran 0.1n 110n
+let threshold = 0.9
+let failed = 0
 
+* A failed measure keeps the old value, so each level is set out of range first.
 * Every column holds 1000 after reset, so bit 3 of each is high.
 let wrong_reset = 0
 let bit = 0
-while bit < 64
+while bit lt 64
+    let level = -10
     meas tran level find v(code$&bit) at=50n
+    let failed = failed + (level lt -5)
     let expected = (bit - 4 * floor(bit / 4)) eq 3
-    let wrong_reset = wrong_reset + ((level > vdd / 2) ne expected)
+    let wrong_reset = wrong_reset + ((level gt threshold) ne expected)
     let bit = bit + 1
 end
 
 * CODE_SO is code bit 0 before the first shift, then bits 1 to 4 of the reset codes.
 let wrong_serial = 0
-let times = vector(5)
-let times = 59n + 10n * times
-let serial = vector(5)
-let serial[3] = 1
 let step = 0
-while step < 5
-    meas tran level find v(code_so) at=$&times[$&step]
-    let wrong_serial = wrong_serial + ((level > vdd / 2) ne serial[step])
+while step lt 5
+    let at = 59n + 10n * step
+    let level = -10
+    meas tran level find v(code_so) at=$&at
+    let failed = failed + (level lt -5)
+    let wrong_serial = wrong_serial + ((level gt threshold) ne (step eq 3))
     let step = step + 1
 end
 
-* Four shifts rotate the reset pattern onto itself below bit 60, and CODE_SI fills bits 60 to 63.
+* Four shifts rotate the reset pattern onto itself below bit 60, and CODE_SI fills bits 60 to 63
+* with 1, 1, 0 and 1.
 let wrong_shift = 0
-let loaded = vector(4)
-let loaded[0] = 1
-let loaded[1] = 1
-let loaded[3] = 1
 let bit = 0
-while bit < 64
+while bit lt 64
+    let level = -10
     meas tran level find v(code$&bit) at=109n
-    if bit < 60
-        let expected = (bit - 4 * floor(bit / 4)) eq 3
-    else
-        let expected = loaded[bit - 60]
+    let failed = failed + (level lt -5)
+    let expected = (bit - 4 * floor(bit / 4)) eq 3
+    if bit gt 59
+        let expected = bit ne 62
     end
-    let wrong_shift = wrong_shift + ((level > vdd / 2) ne expected)
+    let wrong_shift = wrong_shift + ((level gt threshold) ne expected)
     let bit = bit + 1
 end
 
+echo "failed_measures = $&failed"
 echo "wrong_reset = $&wrong_reset"
 echo "wrong_serial = $&wrong_serial"
 echo "wrong_shift = $&wrong_shift"
-let wrong = wrong_reset + wrong_serial + wrong_shift
+let wrong = failed + wrong_reset + wrong_serial + wrong_shift
 echo "flow_check_wrong = $&wrong"
 quit
 .endc

@@ -10,6 +10,11 @@ KIT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export VERILOG_FILES = $(ROOT_DIR)/rtl/bazot_trim.sv
 export SYNTH_HDL_FRONTEND = slang
 export SYNTH_BLACKBOXES = sky130_fd_sc_hd__dlclkp_1
+
+# The gate netlist runs in the macro's transistor testbenches, where every device costs memory, so
+# synthesis maps for area and the ports are left unbuffered: the macro's own wires drive them.
+export ABC_AREA = 1
+export DONT_BUFFER_PORTS = 1
 export SDC_FILE = $(FLOW_DIR)/bazot_trim.sdc
 
 # CORNERS

@@ -122,7 +122,7 @@ save v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10)
 save v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(xmacro.code0)
 save v(xmacro.code1) v(xmacro.code2) v(xmacro.code3) v(xmacro.half) v(xmacro.cal_fire) v(xmacro.accept)
 save v(dout0)
-tran 0.1n 180n
+tran 0.1n 240n
 meas tran supply find v(vpwr) at=20n
 let half = supply / 2
 meas tran code0_1 find v(xmacro.code0) at=29n
@@ -349,5 +349,89 @@ let fire_level_16 = fire_16 gt half
 let accept_level_16 = accept_16 gt half
 let dout_level_16 = dout_16 gt half
 print code_16 half_level_16 fire_level_16 accept_level_16 dout_level_16
+meas tran code0_17 find v(xmacro.code0) at=189n
+meas tran code1_17 find v(xmacro.code1) at=189n
+meas tran code2_17 find v(xmacro.code2) at=189n
+meas tran code3_17 find v(xmacro.code3) at=189n
+meas tran half_17 find v(xmacro.half) at=189n
+meas tran fire_17 find v(xmacro.cal_fire) at=189n
+meas tran accept_17 find v(xmacro.accept) at=189n
+meas tran dout_17 find v(dout0) at=189n
+let code_17 = (code0_17 gt half) + 2 * (code1_17 gt half) + 4 * (code2_17 gt half) + 8 * (code3_17 gt half)
+let half_level_17 = half_17 gt half
+let fire_level_17 = fire_17 gt half
+let accept_level_17 = accept_17 gt half
+let dout_level_17 = dout_17 gt half
+print code_17 half_level_17 fire_level_17 accept_level_17 dout_level_17
+meas tran code0_18 find v(xmacro.code0) at=199n
+meas tran code1_18 find v(xmacro.code1) at=199n
+meas tran code2_18 find v(xmacro.code2) at=199n
+meas tran code3_18 find v(xmacro.code3) at=199n
+meas tran half_18 find v(xmacro.half) at=199n
+meas tran fire_18 find v(xmacro.cal_fire) at=199n
+meas tran accept_18 find v(xmacro.accept) at=199n
+meas tran dout_18 find v(dout0) at=199n
+let code_18 = (code0_18 gt half) + 2 * (code1_18 gt half) + 4 * (code2_18 gt half) + 8 * (code3_18 gt half)
+let half_level_18 = half_18 gt half
+let fire_level_18 = fire_18 gt half
+let accept_level_18 = accept_18 gt half
+let dout_level_18 = dout_18 gt half
+print code_18 half_level_18 fire_level_18 accept_level_18 dout_level_18
+meas tran code0_19 find v(xmacro.code0) at=209n
+meas tran code1_19 find v(xmacro.code1) at=209n
+meas tran code2_19 find v(xmacro.code2) at=209n
+meas tran code3_19 find v(xmacro.code3) at=209n
+meas tran half_19 find v(xmacro.half) at=209n
+meas tran fire_19 find v(xmacro.cal_fire) at=209n
+meas tran accept_19 find v(xmacro.accept) at=209n
+meas tran dout_19 find v(dout0) at=209n
+let code_19 = (code0_19 gt half) + 2 * (code1_19 gt half) + 4 * (code2_19 gt half) + 8 * (code3_19 gt half)
+let half_level_19 = half_19 gt half
+let fire_level_19 = fire_19 gt half
+let accept_level_19 = accept_19 gt half
+let dout_level_19 = dout_19 gt half
+print code_19 half_level_19 fire_level_19 accept_level_19 dout_level_19
+meas tran code0_20 find v(xmacro.code0) at=219n
+meas tran code1_20 find v(xmacro.code1) at=219n
+meas tran code2_20 find v(xmacro.code2) at=219n
+meas tran code3_20 find v(xmacro.code3) at=219n
+meas tran half_20 find v(xmacro.half) at=219n
+meas tran fire_20 find v(xmacro.cal_fire) at=219n
+meas tran accept_20 find v(xmacro.accept) at=219n
+meas tran dout_20 find v(dout0) at=219n
+let code_20 = (code0_20 gt half) + 2 * (code1_20 gt half) + 4 * (code2_20 gt half) + 8 * (code3_20 gt half)
+let half_level_20 = half_20 gt half
+let fire_level_20 = fire_20 gt half
+let accept_level_20 = accept_20 gt half
+let dout_level_20 = dout_20 gt half
+print code_20 half_level_20 fire_level_20 accept_level_20 dout_level_20
+meas tran code0_21 find v(xmacro.code0) at=229n
+meas tran code1_21 find v(xmacro.code1) at=229n
+meas tran code2_21 find v(xmacro.code2) at=229n
+meas tran code3_21 find v(xmacro.code3) at=229n
+meas tran half_21 find v(xmacro.half) at=229n
+meas tran fire_21 find v(xmacro.cal_fire) at=229n
+meas tran accept_21 find v(xmacro.accept) at=229n
+meas tran dout_21 find v(dout0) at=229n
+let code_21 = (code0_21 gt half) + 2 * (code1_21 gt half) + 4 * (code2_21 gt half) + 8 * (code3_21 gt half)
+let half_level_21 = half_21 gt half
+let fire_level_21 = fire_21 gt half
+let accept_level_21 = accept_21 gt half
+let dout_level_21 = dout_21 gt half
+print code_21 half_level_21 fire_level_21 accept_level_21 dout_level_21
+meas tran code0_22 find v(xmacro.code0) at=239n
+meas tran code1_22 find v(xmacro.code1) at=239n
+meas tran code2_22 find v(xmacro.code2) at=239n
+meas tran code3_22 find v(xmacro.code3) at=239n
+meas tran half_22 find v(xmacro.half) at=239n
+meas tran fire_22 find v(xmacro.cal_fire) at=239n
+meas tran accept_22 find v(xmacro.accept) at=239n
+meas tran dout_22 find v(dout0) at=239n
+let code_22 = (code0_22 gt half) + 2 * (code1_22 gt half) + 4 * (code2_22 gt half) + 8 * (code3_22 gt half)
+let half_level_22 = half_22 gt half
+let fire_level_22 = fire_22 gt half
+let accept_level_22 = accept_22 gt half
+let dout_level_22 = dout_22 gt half
+print code_22 half_level_22 fire_level_22 accept_level_22 dout_level_22
 .endc
 .end

@@ -431,7 +431,7 @@ proc firing {} {
 # CAL_FIRE, the control's report and DOUT0 are sampled 1 ns ahead of it, which is after the cycle's firing.
 proc search {} {
     set cycles [list [dict create op idle] [dict create op cal]]
-    foreach index {0 1 2 3 4 5 6 7 8 9 10 11 12 13} { lappend cycles [dict create op idle] }
+    for {set index 0} {$index < 20} {incr index} { lappend cycles [dict create op idle] }
     set probes [list code0 v(xmacro.code0) code1 v(xmacro.code1) code2 v(xmacro.code2) code3 v(xmacro.code3) \
         half v(xmacro.half) fire v(xmacro.cal_fire) accept v(xmacro.accept) dout v(dout0)]
     set text [deck_head "BAZOT trim search on transistors: column 0 through its four bits and end check" 1]

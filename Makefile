@@ -7,7 +7,7 @@ LEVELS := spice/array.spice spice/core.spice spice/macro.spice
 DECKS := march access wake leakage power sleepcut firing search
 CONFIG := signoff/bazot.toml
 CORNER ?= tt
-JOBS ?= 5
+JOBS ?= 3
 
 .PHONY: all netlist schematics generated check-generated layout layout-png datasheet-plots flow flow-check test tcltest signoff wake-phases sleepcut-corners trim-corners crossings search-transistors noise clean
 .DELETE_ON_ERROR:
@@ -114,7 +114,8 @@ test: netlist layout check-generated tcltest signoff
 tcltest:
 	tclsh tests/all.tcl
 
-# A whole-macro run holds about 4 GB, so JOBS bounds the runs that share the machine's memory.
+# A whole-macro run holds about 4 GB, and 8 GB with the trim controller's gate netlist (leakage and power). Four
+# jobs ran out of the machine's 23 GB when both of those ran beside two others, so the default is three.
 signoff: netlist build/flow/bazot_trim.spice
 	set -e; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \

@@ -412,6 +412,21 @@ Trim controller
   and the third trial left column 0 at 0110 where the RTL and the gate-level
   Icarus run of the same netlist give 1001. The netlist of the OpenROAD flow,
   with its clock tree and hold buffers, replaced it in the testbenches.
+- The first flow mapped the controller for speed and buffered every port:
+  1,210 cells and 6,865 transistors. Mapped for area with unbuffered ports
+  (the macro's own wires drive them) it has 715 cells and 6,304 transistors,
+  and it meets setup and hold at both Liberty views.
+- Every transistor of the PDK's models holds about 0.6 MB in ngspice, so the
+  leakage and power testbenches grew from 4 GB to 8 GB with the controller in
+  the macro. A signoff run with four jobs put both of them beside two other
+  whole-macro runs, the machine ran out of its 23 GB and the kernel killed the
+  power run. Fix: ``make signoff`` runs three jobs.
+- With the controller in the macro, read power at tt rose from 0.989 to
+  1.004 mW (``signoff sim`` of the power testbench). DOUT toggles in every read
+  and reached the column select's gates and its inner nodes. Fix: DOUT enters
+  the controller through sixteen AND gates held closed while CAL_BUSY is low,
+  which gave 0.996 mW. The rest of the rise is the clock gate and the control's
+  ACCEPT latch, both clocked in every cycle.
 
 Runs outside CI
 ---------------

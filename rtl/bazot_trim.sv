@@ -50,6 +50,15 @@ module bazot_trim (
 
     sky130_fd_sc_hd__dlclkp_1 clock_gate (.CLK(clk), .GATE(enable), .GCLK(gclk));
 
+    // DOUT GATING
+    // DOUT toggles in every read, so it enters through gates held closed while no search runs, which
+    // keeps the column select still and saves its power in normal reads.
+    logic [15:0] dout_seen;
+
+    for (genvar b = 0; b < 16; b++) begin : dout_gate
+        sky130_fd_sc_hd__and2_1 gate (.A(dout[b]), .B(cal_busy), .X(dout_seen[b]));
+    end
+
     // DECISION OF THE COLUMN UNDER SEARCH
     // DOUT settles up to 3 ns after the firing edge, and the column select alone takes 2 ns at the
     // slow corner, so the firing is sampled on the next edge and decided one edge later.
@@ -138,7 +147,7 @@ module bazot_trim (
                 WAIT: begin
                     state <= DECIDE;
                     fired <= accepted;
-                    keep  <= dout[column];
+                    keep  <= dout_seen[column];
                 end
 
                 // Only a firing that the control accepted is decided; any other is repeated.

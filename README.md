@@ -35,7 +35,33 @@ array keeps its data on the always-on supply.
 
 ADDR, CE and WE are held by latches that are transparent while CLK is low and close on its rising edge. The data
 latches are also closed while WE is low, so reads do not clock them, and DIN must be valid before the rising edge
-of a write cycle, like ADDR.
+of a write cycle, like ADDR. The pins, the timing, power-down and the trim procedure are in the
+[datasheet](doc/datasheet.rst).
+
+## Trim controller and model
+
+`rtl/bazot_trim.sv` finds each amplifier's code by a binary search, most significant bit first, with HALF high
+so that the search rounds. A trial takes three cycles: the code changes on an edge that starts a precharge
+cycle, the next edge fires all sixteen amplifiers with the wordlines off, the edge after that samples the
+column's DOUT, and the next one decides. A column that ends at 0000 or 1111 is fired once more with HALF low, and
+an outward decision sets the sticky CAL_FAIL. The control reports every edge that it accepted (ACCEPT, through
+an isolation cell), and the controller decides only after a reported firing, so a clock edge close to READY
+rising can only cost a repeated firing. The 64 code bits rotate through CODE_SO for readback and load from
+CODE_SI. The clock passes the PDK's clock gate, which is enabled only for CAL, CAL_BUSY, CODE_SHIFT and the
+reset release, so normal reads do not clock the code bits.
+
+`flow/` takes the controller through the PDK's stock OpenROAD flow on sky130hd, timed at the slow
+(ss, 1.60 V, 100 C) and fast (ff, 1.95 V, 100 C) Liberty views with a 5 % derate and a 6 ns clock. Yosys writes
+the routed netlist as SPICE, and that netlist is part of the macro (`bazot` in `spice/macro.spice`) in the
+leakage, power and search testbenches. The other whole-macro testbenches hold every code at 1000 with tie
+cells (`bazot_fixed`), because the controller's 6,300 transistors would double their size while its outputs
+stay static.
+
+`rtl/bazot_model.sv` is the real-number model for chip simulation. It instantiates the controller's own RTL and
+gives DOUT after t_sae + t_0 + tau ln(V_swing / dV_sae) + t_out. Each column has a threshold that rises by one
+trim step per code and falls by half a step with HALF, so a search against the model behaves like the
+transistors. The model bench (`benches/model.tcl`) takes every parameter from block simulations at the corner
+it runs and compares the model's access time with the whole-macro access testbench.
 
 ## Column slice
 

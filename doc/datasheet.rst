@@ -98,6 +98,45 @@ Pins
      - supply
      - 1.62 to 1.98 V, -40 to 105 C
 
+Timing
+------
+
+Every figure below is on transistors with the extracted slice in all sixteen columns, from the signoff run
+named under Results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Parameter
+     - tt
+     - ss_hot
+     - ff_hot
+     - fs_hot
+     - sf_cold
+   * - CLK to DOUT, slowest bit and edge (ns)
+     - 1.61
+     - 2.46
+     - 1.25
+     - 2.11
+     - 2.29
+   * - SLEEP low to the first correct DOUT (ns)
+     - 14.6
+     - 16.7
+     - 14.0
+     - 16.0
+     - 16.8
+
+- The shortest cycle is 6 ns. The march testbench writes and reads both patterns at 6 ns at every corner, and
+  at 5 ns it read wrong bits at sf_cold.
+- CE, WE, ADDR, DIN and SLEEP are applied 3 ns before and held 3 ns after the rising edge in the march
+  testbench, and 5 ns in the others. Tighter setup and hold times have not been characterized.
+- CAL, CODE_SHIFT, CODE_LOAD and CODE_SI must be valid 4.0 ns before the rising edge and held 0.2 ns after it.
+  These are the budgets that the trim controller's flow times at the slow and fast Liberty views with a 5 %
+  derate, where it meets setup with 0.251 ns and hold with 0.149 ns to spare.
+- The wake figure includes one clock edge ignored just before READY rises, the worst phase of a 100 MHz clock.
+- While CAL_BUSY is high the clock may run at any period down to 6 ns.
+
 Normal operation
 ----------------
 
@@ -155,3 +194,131 @@ the order in which they were read, column 0 bit 0 first.
 
 Reads during a shift see codes that move under them, so no read should be run until the 64th edge. A shift is
 ignored while CAL_BUSY is high.
+
+Sense amplifier noise
+---------------------
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the amplifier's noise is
+an estimate from a ``.noise`` analysis, not a simulation of the firing. The extracted slice is held at the
+balanced operating point where its latch starts to integrate: precharge off, SAE high, the isolation switches
+still closed and both bitlines at the read common mode through 1 kohm each. Referred to the bitline split and
+integrated from 1 MHz to 1 GHz, the band of a 0.5 ns integration window, the input noise is 0.93 mV rms at tt
+(``make noise`` on commit 309e300). The bitline source resistors are part of that figure. It is small against
+the 5 mV offset limit after trim and the 3 mV half step that the search leaves.
+
+Results
+-------
+
+Every figure comes from the run of ``.ci/run`` in a fresh clone of commit 309e300 on 2026-12-26, which ran
+signoff on the macro and on the drawn slice. "Extracted" marks a transistor figure with the column slice as
+Magic extracts it in all sixteen columns and the other blocks as schematics with estimated wire loads, and
+"model" a figure of the real-number model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 8 8 8 8 8 12
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ff_hot
+     - fs_hot
+     - sf_cold
+     - From
+   * - Read access (ns)
+     - at most 4.0
+     - 1.61
+     - 2.46
+     - 1.25
+     - 2.11
+     - 2.29
+     - extracted
+   * - Decision from a 50 mV split (ns)
+     - at most 1.0
+     - 0.452
+     - 0.694
+     - 0.359
+     - 0.609
+     - 0.523
+     - extracted
+   * - Offset after trim, 30 samples (mV)
+     - within 5.0
+     - -3.32 to 2.93
+     -
+     - -3.71 to 4.10
+     -
+     -
+     - extracted
+   * - Trim reach, down and up (mV)
+     - at least 40
+     - 53.2, 53.3
+     - 44.5, 44.5
+     - 60.1, 60.2
+     - 42.0, 42.1
+     - 49.2, 49.2
+     - extracted
+   * - Largest trim step (mV)
+     - at most 6.0
+     - 7.13 (missed)
+     - 5.96
+     - 8.11 (missed)
+     - 5.66
+     - 6.64 (missed)
+     - extracted
+   * - First correct read after wake (ns)
+     - at most 20
+     - 14.6
+     - 16.7
+     - 14.0
+     - 16.0
+     - 16.8
+     - extracted
+   * - Power-down leakage, 1.98 V (uA)
+     - at most 5.0
+     -
+     -
+     - 0.370
+     -
+     -
+     - extracted
+   * - Read power at 100 MHz (mW)
+     - at most 1.0
+     - 0.996
+     -
+     -
+     -
+     -
+     - extracted
+   * - Model access against transistors (%)
+     - within 10
+     - -2.81
+     - -3.88
+     - -6.17
+     - -6.10
+     - -7.01
+     - model
+
+Leakage and read power include the trim controller's gate netlist. The largest trim step misses its limit at
+three corners, because the gain of a load-imbalance trim follows the supply; the four attempts to narrow it
+are recorded in the design notes. The search still leaves every one of 30 mismatch samples within 5 mV at tt
+and at ff_hot, where the step is largest.
+
+Plots
+-----
+
+The plots are drawn by ``make datasheet-plots`` from the same run: the trim curves from the trimcurve
+testbench at each corner, the read waveform written by the access testbench at tt, and the access and
+decision rows.
+
+.. image:: trim_curve.png
+   :alt: Offset against trim code at the five corners
+
+.. image:: read_waveform.png
+   :alt: CLK, SAE, BL0, BLB0 and DOUT0 through two reads of opposite data at tt
+
+.. image:: by_corner.png
+   :alt: Read access and decision by corner against their limits
+
+.. image:: colslice.png
+   :alt: Layout of the column slice

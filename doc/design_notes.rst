@@ -414,8 +414,9 @@ Trim controller
   with its clock tree and hold buffers, replaced it in the testbenches.
 - The first flow mapped the controller for speed and buffered every port:
   1,210 cells and 6,865 transistors. Mapped for area with unbuffered ports
-  (the macro's own wires drive them) it has 715 cells and 6,304 transistors,
-  and it meets setup and hold at both Liberty views.
+  (the macro's own wires drive them) it had 715 cells and 6,304 transistors,
+  and it met setup and hold at both Liberty views. With the DOUT gates below
+  it has 731 cells and 6,377 transistors.
 - Every transistor of the PDK's models holds about 0.6 MB in ngspice, so the
   leakage and power testbenches grew from 4 GB to 8 GB with the controller in
   the macro. A signoff run with four jobs put both of them beside two other

@@ -51,10 +51,11 @@ CODE_SI. The clock passes the PDK's clock gate, which is enabled only for CAL, C
 reset release, so normal reads do not clock the code bits.
 
 `flow/` takes the controller through the PDK's stock OpenROAD flow on sky130hd, timed at the slow
-(ss, 1.60 V, 100 C) and fast (ff, 1.95 V, 100 C) Liberty views with a 5 % derate and a 6 ns clock. Yosys writes
+(ss, 1.60 V, 100 C) and fast (ff, 1.95 V, 100 C) Liberty views with a 5 % derate and a 6 ns clock: 731 cells
+(5,909 um2) on a die of 14,365 um2, routed in about 3 minutes. Yosys writes
 the routed netlist as SPICE, and that netlist is part of the macro (`bazot` in `spice/macro.spice`) in the
 leakage, power and search testbenches. The other whole-macro testbenches hold every code at 1000 with tie
-cells (`bazot_fixed`), because the controller's 6,300 transistors would double their size while its outputs
+cells (`bazot_fixed`), because the controller's 6,377 transistors would double their size while its outputs
 stay static.
 
 `rtl/bazot_model.sv` is the real-number model for chip simulation. It instantiates the controller's own RTL and
@@ -82,34 +83,40 @@ Every macro testbench simulates the slice as Magic extracts it (capacitance only
 Corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 105 C, high R and C), ff_hot (1.98 V, 105 C, low R and C),
 fs_hot (slow NMOS, fast PMOS, 1.62 V, 105 C) and sf_cold (fast NMOS, slow PMOS, 1.62 V, -40 C).
 
-Every figure in these tables comes from one run of `.ci/run` in a fresh clone of commit 8651de7 (2026-12-26,
-28.4 min on 8 cores), which ran `signoff run -j 5` on signoff/bazot.toml and signoff/colslice.toml. Every
-figure is on transistors in ngspice 45. "Extracted" means that the column slice is simulated as Magic extracts
+Every figure in these tables comes from one run of `.ci/run` in a fresh clone of commit 309e300 (2026-12-26,
+62.5 min on 8 cores), which ran `signoff run -j 3` on signoff/bazot.toml and signoff/colslice.toml. Circuit
+figures are on transistors in ngspice 45. "Extracted" means that the column slice is simulated as Magic extracts
 it from the layout, in all sixteen columns, while the array, decoder, control, sequencer, headers and output
-latches are their schematics with estimated wire loads. Unmet figures are in bold and stand in
-`signoff/pending`.
+latches are their schematics with estimated wire loads. Leakage and read power include the trim controller's
+gate netlist from the OpenROAD flow. "Model" marks a figure of the real-number model, and "RTL" and "flow" the
+trim controller's own checks. Unmet figures are in bold and stand in `signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ff_hot | fs_hot | sf_cold | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| Read access, CLK to DOUT (ns) | at most 4.0 | 1.62 | 2.46 | 1.25 | 2.11 | 2.25 | extracted | met |
+| Read access, CLK to DOUT (ns) | at most 4.0 | 1.61 | 2.46 | 1.25 | 2.11 | 2.29 | extracted | met |
 | Decision in the column, 50 mV split (ns) | at most 1.0 (stretch 0.5) | 0.452 | 0.694 | 0.359 | 0.609 | 0.523 | extracted | met, stretch missed |
 | Decision of the slice alone, 50 mV split (ns) | at most 1.0 | 0.483 | 0.742 | 0.379 | 0.644 | 0.574 | extracted | met |
 | Offset after trim, 30 mismatch samples (mV) | within ±5.0 | -3.32 to 2.93 | | | | | extracted | met |
 | Offset before trim, 30 mismatch samples (mV) | reported | -12.3 to 18.9 | | | | | extracted | reported |
 | Trim reach, down and up (mV) | at least 40 | 53.2, 53.3 | 44.5, 44.5 | 60.1, 60.2 | 42.0, 42.1 | 49.2, 49.2 | extracted | met |
 | Trim step, largest (mV) | at most 6.0 | **7.13** | 5.96 | **8.11** | 5.66 | **6.64** | extracted | open |
-| First correct read after wake (ns) | at most 20 | 14.6 | 16.7 | 13.9 | 16.0 | 16.8 | extracted | met |
-| Power-down leakage, 1.98 V, 105 C (uA) | at most 5.0 | | | 0.081 | | | extracted | met |
-| Read power, 100 MHz, all outputs toggling (mW) | at most 1.0 | 0.989 | | | | | extracted | met |
-| Model access time against transistors (%) | within ±10 | | | | | | | open: no model yet |
+| First correct read after wake (ns) | at most 20 | 14.6 | 16.7 | 14.0 | 16.0 | 16.8 | extracted | met |
+| Power-down leakage, 1.98 V, 105 C (uA) | at most 5.0 | | | 0.370 | | | extracted, with controller | met |
+| Read power, 100 MHz, all outputs toggling (mW) | at most 1.0 | 0.996 | | | | | extracted, with controller | met |
+| Model access time against transistors (%) | within ±10 | -2.81 | -3.88 | -6.17 | -6.10 | -7.01 | model | met |
 | March, wrong bits | 0 | 0 | 0 | 0 | 0 | 0 | extracted | met |
-| Trim controller rows (bench, reset, flow) | | | | | | | | open: not built yet |
+| Logic testbench, failed cases of 10 | 0 | 0 | | | | | RTL with the model | met |
+| Reset test, unknown outputs | 0 | 0 | | | | | RTL | met |
+| Routing violations | 0 | 0 | | | | | flow | met |
+| Setup slack, slow and fast views, 5 % derate (ns) | at least 0 | 0.251 | | | | | flow | met |
+| Hold slack, slow and fast views, 5 % derate (ns) | at least 0 | 0.149 | | | | | flow | met |
 
 The drawn slice passes DRC (the PDK's KLayout deck and Magic's full rules) and LVS alone and in its tile of
-sixteen, and its extraction holds 129 fF of wiring. The read power was 0.865 mW with the schematic slice and
-1.030 mW with the extracted one, because the wiring on the latch nodes, Q, QB, PRE_B and TAIL switches in every
-read. It came back under the limit with changes outside the slice: the data latches are no longer clocked in reads,
-and the wordline stops on the replica bitline. The design notes give what each net and each block costs.
+sixteen, and its extraction holds 129 fF of wiring. The model's access time is 1.17 to 2.36 ns against 1.25 to
+2.46 ns on transistors, and its decisions at codes 0, 8 and 15 at zero split agree with the slice's at every
+corner. The flow's slow view has 0.251 ns of setup and 0.296 ns of hold slack, the fast view 2.804 ns and
+0.149 ns. The read power was 0.989 mW before the controller was in the macro. Its clock gate, the control's
+ACCEPT latch and DOUT's gates at its inputs add the rest, and the design notes say what each step cost.
 
 Project rows, set by the plan and its reviews:
 
@@ -117,39 +124,52 @@ Project rows, set by the plan and its reviews:
 |---|---|---|---|---|---|---|---|
 | Offset after trim at ff_hot, 30 samples (mV) | within ±5.0 | | | -3.71 to 4.10 | | | met |
 | Offset at mid trim, between 0111 and 1000 (mV) | within ±0.6 | -0.05 | 0.00 | -0.05 | 0.00 | 0.00 | met |
-| Bit cell read margin, least of 30 samples (mV) | at least 150 | 319 | 294 | 274 | 324 | 244 | met |
-| Bit cell write trip, least of 30 samples (mV) | at least 200 | 616 | 469 | 760 | 368 | 647 | met |
+| Bit cell read margin, least of 30 samples (mV) | at least 150 | | | | | 244 (least) | met |
+| Bit cell write trip, least of 30 samples (mV) | at least 200 | | | | 368 (least) | | met |
 | Latch split at sense enable (mV) | at least 100 at ss_hot, fs_hot | | 319 | | 284 | | met |
+| Latch split at sense enable in the model's block deck (mV) | at least 100 at ss_hot, fs_hot | | 320 | | 284 | | met |
 | Lowest bitline after sense enable (mV) | at least 900 | 1582 | 1488 | 1831 | 1540 | 1180 | met |
-| Lowest bitline in a read (% of supply) | at least 50 | **14.5** | **33.6** | **21.9** | **43.4** | **-3.4** | out of reach after three attempts |
+| Lowest bitline in a read (% of supply) | at least 50 | **14.4** | **33.4** | **21.8** | **43.4** | **-3.5** | out of reach after three attempts |
 | VDDP when wake starts (mV) | at most 100 | 16 | 18 | 5 | 3 | 9 | met |
 | Wrong bits after power-down during a write and a read | 0 | | 0 | | | | met |
 | Wrong bits of trim firings with the wordlines off | 0 | 0 | 0 | 0 | 0 | 0 | met |
 
-The planted faults were all caught in that run: the bit cell with narrow pull-downs by the read margin row, the
-layout with a via left out of a trim unit's code line by LVS, and the two slips in the slice's schematic (the
-isolation gates on VSS and a long tail) by LVS against the drawn slice.
+The planted faults were all caught in that run: the bit cell with narrow pull-downs by the read margin row,
+the sense enable taken one inverter early in the control by the model's split row, HALF left high in the
+trim controller's end check by the logic testbench, the layout with a via left out of a trim unit's code line
+by LVS, and the two slips in the slice's schematic (the isolation gates on VSS and a long tail) by LVS against
+the drawn slice.
 
-Outside CI, `make trim-corners` on the extracted slice of commit f2bbe83 left every one of the 150 samples within
--3.71 and 4.10 mV after the search, the widest at ff_hot. Runs outside CI, with their results, are in the design
-notes: the trim search at all five corners, the
-crossings beyond the locked corners (with passives opposite the transistors, and wake at ss and -40 C), the
-march at shorter cycles, and the netgen comparison of each drawn schematic with the netlist it replaced. The
-march runs at a 6 ns cycle, which is also the shortest cycle that every corner reads back with margin (5 ns
-fails at sf_cold).
+Outside CI, on the same netlists:
 
-Not run yet: the real-number model and the trim controller are not built, so there is no model comparison,
-logic bench, reset test or flow run. The rest of the macro is not drawn, so only the slice is extracted. The
-passive corners reach the estimated wire loads through the PDK's capacitance corner, and the extracted slice's
-own wiring keeps Magic's typical values.
+- `make search-transistors`: SEARCH_RESULT
+- `make flow-check` on commit 309e300: the controller's SPICE netlist at tt set every code to 1000 on
+  reset, and loading shifts with CODE_LOAD moved the expected bits through the chain and out at CODE_SO, with
+  no wrong bit.
+- `make noise` on commit 309e300: 0.93 mV rms of input noise, referred to the bitline split from 1 MHz to 1 GHz,
+  an estimate from `.noise` at the latch's balanced point (the datasheet says how it was set up).
+- `make trim-corners` on the extracted slice of commit f2bbe83 left every one of the 150 samples within -3.71
+  and 4.10 mV after the search, the widest at ff_hot. The slice has not changed since.
+
+Runs outside CI from earlier commits, with their results, are in the design notes: the trim search at all five
+corners, the crossings beyond the locked corners (with passives opposite the transistors, and wake at ss and
+-40 C), the march at shorter cycles, and the netgen comparison of each drawn schematic with the netlist it
+replaced. The march runs at a 6 ns cycle, which is also the shortest cycle that every corner reads back with
+margin (5 ns fails at sf_cold).
+
+Not run on the final netlists: `make wake-phases`, `make sleepcut-corners`, `make crossings` and
+`make trim-corners` since the control gained the ACCEPT latch. The rest of the macro is not drawn, so only the slice is
+extracted. The passive corners reach the estimated wire loads through the PDK's capacitance corner, and the
+extracted slice's own wiring keeps Magic's typical values.
 
 ## Building and testing
 
 ```
 make          # netlists the schematics, then runs the march and access testbenches at tt
 make layout   # draws the column slice and its tile of sixteen into build/layout/
-make test     # netlists and draws, checks the generated files, runs the Tcl tests, then signoff on each
-              # configuration in signoff/
+make flow     # takes the trim controller through the OpenROAD flow into build/flow/
+make test     # netlists, draws and runs the flow, checks the generated files, runs the Tcl tests, then
+              # signoff on each configuration in signoff/
 ```
 
 `make test` is what CI runs (`.ci/run`). It needs these tools on the machine:
@@ -159,15 +179,19 @@ make test     # netlists and draws, checks the generated files, runs the Tcl tes
   everything that failed is on the list of open items, `signoff/pending`.
 - xschem with the sky130A PDK under `$PDK_ROOT`, ngspice 45, Magic, netgen, KLayout, GNU make, and tclsh 8.6
   with tcllib. `make layout-png` also needs Python with the klayout module (`$PYTHON_EXE`).
+- OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys (read_slang built in), and Icarus Verilog 13
+  for the logic testbench, the reset test and the model. `make datasheet-plots` also needs gnuplot.
 
-signoff/bazot.toml judges the macro, with the extracted slice in every testbench, and signoff/colslice.toml the
+signoff/bazot.toml judges the macro, with the extracted slice in every testbench and the trim controller's gate
+netlist in the leakage and power testbenches, and signoff/colslice.toml the
 drawn slice alone: DRC in the PDK's KLayout deck and Magic's full rules, LVS with netgen, extraction, and the
 decision from a 50 mV split with the bitlines driven through a source impedance.
 
-A whole-macro transient holds about 4 GB of memory, so `make signoff` runs signoff with five jobs (`JOBS=N`
-changes it). `.ci/run` in a fresh clone took 1702 s (28.4 min) on 8 cores for commit 8651de7 and 1715 s
-(28.6 min) for commit f2bbe83. Its longest run is the march at sf_cold, which took 891 s inside the run on commit
-8651de7, between 849 and 943 s in earlier runs, so it has no margin against the 15 min budget.
+A whole-macro transient holds about 4 GB of memory, and 8 GB with the trim controller's gate netlist, so
+`make signoff` runs signoff with three jobs (`JOBS=N` changes it); four jobs ran out of memory.
+`.ci/run` in a fresh clone took 3747 s (62.5 min) on 8 cores for commit 309e300; the flow of the trim
+controller took about 3 minutes of that. Its longest run is the march at sf_cold, which took 935 s inside that
+run against the 15 min budget, and 849 to 943 s in earlier runs.
 
 Longer runs stay out of CI and are make targets:
 
@@ -177,20 +201,26 @@ Longer runs stay out of CI and are make targets:
 | `make sleepcut-corners` | power-down during a write and a read at all five corners (CI runs ss_hot) |
 | `make trim-corners` | the trim search with its 30 mismatch samples at all five corners (CI runs ff_hot) |
 | `make crossings` | decision and access beyond the locked corners, with passives opposite the transistors, and wake at ss and -40 C |
+| `make search-transistors` | the trim search on transistors: the whole macro with the controller's gate netlist, two mismatch samples at tt, through column 0's search and end check |
+| `make flow-check` | reset and code shifts of the controller's SPICE netlist at tt |
+| `make noise` | the sense amplifier's input-referred noise, an estimate from `.noise` at tt |
 | `make layout-png` | the picture of the slice, doc/colslice.png |
+| `make datasheet-plots` | the datasheet's plots from the last signoff run of the macro |
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
+| `rtl/` | The trim controller `bazot_trim` and the real-number model `bazot_model` (SystemVerilog) |
+| `flow/` | The OpenROAD flow of the trim controller: configuration, constraints, retiming and the SPICE writer |
 | `layout/` | The Magic script of the column slice and its tile |
 | `cells/` | Leaf cells as xschem schematics (`NAME.sch`): `bitcell` and `colslice` are drawn schematics, the others are typed out from device lists (`NAME.cell`) |
 | `spice/` | Levels above the leaf cells: column and the slice tile (hand-written), array, core and macro (typed out by `scripts/levels.tcl`) |
-| `benches/` | ngspice testbenches; the whole-macro decks are typed out by `scripts/benches.tcl`; the corners of the crossings (`crossings.toml`) |
-| `scripts/` | Tcl: schematic and netlist generators, and the offset measurement and trim search (`offset.tcl`); Python: the picture of the slice (`slice_png.py`) |
+| `benches/` | ngspice testbenches (the whole-macro decks are typed out by `scripts/benches.tcl`), the Icarus testbenches of the logic, reset and model benches, the command benches, and the configurations that run outside CI (`crossings.toml`, `search.toml`, `noise.toml`) |
+| `scripts/` | Tcl: schematic, netlist and deck generators, the offset measurement and trim search (`offset.tcl`), the model bench's fit (`model.tcl`), the Icarus runner (`icarus.tcl`), the flow figures (`flowfigures.tcl`), the transistor search check (`search.tcl`) and the datasheet plots; Python: the picture of the slice (`slice_png.py`) |
 | `tests/` | Tcl tests (`tests/all.tcl`), their inputs (`tests/cases/`) and the planted faults (`tests/faults/`) |
 | `signoff/` | The signoff configuration, the copy of the locked limits and the open items |
-| `doc/` | Design review, design notes, the records of attempts on rows out of reach (`doc/attempts/`) and the picture of the slice |
+| `doc/` | Datasheet with its plots, design review, design notes, the records of attempts on rows out of reach (`doc/attempts/`) and the picture of the slice |
 
 `bitcell` and `colslice` are drawn schematics with wires, with the reason for each size written beside its
 device.

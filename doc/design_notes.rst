@@ -411,7 +411,10 @@ Trim controller
   without a clock tree or hold repair. One clock gate drove all 81 flip-flops,
   and the third trial left column 0 at 0110 where the RTL and the gate-level
   Icarus run of the same netlist give 1001. The netlist of the OpenROAD flow,
-  with its clock tree and hold buffers, replaced it in the testbenches.
+  with its clock tree and hold buffers, replaced it in the testbenches, and
+  ``make search-transistors`` on commit 309e300 then left 1000 and 1001 in
+  its two samples, each at the code where the decision with HALF high
+  changes.
 - The first flow mapped the controller for speed and buffered every port:
   1,210 cells and 6,865 transistors. Mapped for area with unbuffered ports
   (the macro's own wires drive them) it had 715 cells and 6,304 transistors,

@@ -142,7 +142,11 @@ the drawn slice.
 
 Outside CI, on the same netlists:
 
-- `make search-transistors`: SEARCH_RESULT
+- `make search-transistors` on commit 309e300 (run as `signoff sim` with one job): the controller's gate netlist
+  searched column 0 of the whole macro at tt with two mismatch samples. Sample 1 fired 1000, 1100, 1010 and
+  1001 with HALF high, decided 1, 0, 0, 0 and left 1000; sample 2 decided 1, 0, 0, 1 and left 1001. In both
+  the decision with HALF high is 1 at the code left and 0 one code up, and column 1's first firings repeat it at
+  the code left. Neither sample ended at 0000 or 1111, so the end check did not run on transistors.
 - `make flow-check` on commit 309e300: the controller's SPICE netlist at tt set every code to 1000 on
   reset, and loading shifts with CODE_LOAD moved the expected bits through the chain and out at CODE_SO, with
   no wrong bit.

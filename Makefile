@@ -99,8 +99,8 @@ $(FLOW_RESULTS)/6_final.odb $(FLOW_RESULTS)/6_final.v &: $(FLOW_SOURCES)
 build/flow/bazot_trim.spice: $(FLOW_RESULTS)/6_final.v flow/spice.tcl
 	yosys -q -c flow/spice.tcl
 
-# Reset and four loading shifts on the routed netlist at tt, outside CI. It takes about 5 min and 8 GB,
-# since the kit's device models cost about 0.6 MB for each of the 12,300 transistors.
+# Reset and four loading shifts on the routed netlist at tt, outside CI. It takes minutes and gigabytes,
+# since the kit's device models cost about 0.6 MB for each transistor.
 flow-check: build/flow/bazot_trim.spice
 	mkdir -p build/flow-check
 	printf '%s\n' 'set num_threads=1' 'set ng_nomodcheck' 'set ngbehavior=hsa' > build/flow-check/.spiceinit

@@ -403,6 +403,16 @@ Trim controller
   the column's DOUT and the control's report into two flip-flops, and the
   next edge decides. A trial takes three cycles, and a whole search at most
   257 cycles (2.57 us at 100 MHz, against 2 us in the plan).
+- The control's report first left the control on a core net named
+  ``accept``, beside the core's port ``ACCEPT``. ngspice ignores case, so the
+  two were one node, which shorted the isolation cell's input to its output,
+  and ACCEPT never rose in a firing testbench at ff_hot. Fix: the net inside
+  the core is ``accepted``. The same run measured ACCEPT falling 0.36 ns after
+  the next edge, which the flow's constraints take as 0.2 ns at the least.
+- The search deck on transistors first ran 16 cycles, enough for the four
+  trials of two cycles each but not for three-cycle trials and the end check.
+  It now runs 22 cycles, so the end check and the first firing of column 1
+  are inside it.
 - The model bench's testbench waits for the controller's end-check flag of
   column 1. That flag is cleared only in the LOAD cycle of the next column, so
   the wait ended one column early and the bench moved column 1's offset before

@@ -7,12 +7,26 @@ LEVELS := spice/array.spice spice/core.spice spice/macro.spice
 DECKS := march access wake leakage power sleepcut firing search
 CONFIG := signoff/bazot.toml
 CORNER ?= tt
-JOBS ?= 3
 
-.PHONY: all netlist schematics generated check-generated layout layout-png datasheet-plots flow flow-check test tcltest signoff wake-phases sleepcut-corners trim-corners crossings search-transistors noise clean
+# JOBS
+# A whole-macro run holds about 4.2 GB, and the leakage and power runs hold about 8.3 GB each with the trim
+# controller's gate netlist. Both of those can run at once, so the macro gets two jobs for them and one more
+# for each further 4.5 GB, never more than the cores. Slice and bit cell runs hold under 0.2 GB, so the
+# other configurations share the cores that the macro leaves.
+MEMORY_GB := $(shell awk '/^MemTotal/ {print $$2 / 1048576}' /proc/meminfo)
+CORES := $(shell nproc)
+ifndef JOBS
+JOBS := $(shell awk -v memory=$(MEMORY_GB) -v cores=$(CORES) 'BEGIN { \
+    jobs = 2 + int((memory - 2 * 8.5) / 4.5); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }')
+endif
+SLICE_JOBS := $(shell awk -v macro=$(JOBS) -v cores=$(CORES) 'BEGIN { \
+    jobs = int((cores - macro) / 2); print (jobs < 1 ? 1 : jobs) }')
+CONFIGS := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
+
+.PHONY: all netlist $(CONFIGS:%=signoff-%) schematics generated check-generated layout layout-png datasheet-plots flow flow-check test tcltest signoff wake-phases sleepcut-corners trim-corners crossings search-transistors noise clean
 .DELETE_ON_ERROR:
 
-all: netlist
+all: netlist layout
 	signoff sim $(CONFIG) march --corner $(CORNER) --out build/signoff/make-march
 	signoff sim $(CONFIG) access --corner $(CORNER) --out build/signoff/make-access
 
@@ -109,18 +123,19 @@ flow-check: build/flow/bazot_trim.spice
 	grep -q '^flow_check_wrong = 0$$' build/flow-check/check.log
 
 # TESTS
-test: netlist layout check-generated tcltest signoff
+test: netlist layout check-generated tcltest
+	$(MAKE) --output-sync=target -j $(words $(CONFIGS)) signoff
 
 tcltest:
 	tclsh tests/all.tcl
 
-# A whole-macro run holds about 4 GB, and 8 GB with the trim controller's gate netlist (leakage and power). Four
-# jobs ran out of the machine's 23 GB when both of those ran beside two others, so the default is three.
-signoff: netlist build/flow/bazot_trim.spice
-	set -e; for config in signoff/*.toml; do \
-	    case $$config in *.limits.toml) continue;; esac; \
-	    signoff run -j $(JOBS) $$config; \
-	done
+# Each configuration in signoff/ is judged by its own signoff run, side by side with the others.
+signoff: $(CONFIGS:%=signoff-%)
+
+$(CONFIGS:%=signoff-%): signoff-%: netlist layout
+	signoff run -j $(if $(filter bazot,$*),$(JOBS),$(SLICE_JOBS)) signoff/$*.toml
+
+signoff-bazot: build/flow/bazot_trim.spice
 
 # LONGER RUNS, NOT IN CI
 # Wake with the ignored clock edge at several leads before READY; a negative lead puts the edge after READY.

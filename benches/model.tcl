@@ -21,7 +21,12 @@ proc simulate {config name text} {
     set channel [open $stem.sp w]
     puts $channel $text
     close $channel
-    if {[catch {exec stdbuf -oL ngspice -b $stem.sp >& $stem.log} message]} {
+    # Run in the run folder, so that files a deck writes (the access deck's waveform) stay there.
+    set here [pwd]
+    cd [dict get $config dir]
+    set failed [catch {exec stdbuf -oL ngspice -b $stem.sp >& $stem.log} message]
+    cd $here
+    if {$failed} {
         error "ngspice failed on $stem.sp: $message"
     }
     return $stem.log

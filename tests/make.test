@@ -1,0 +1,59 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+# Commands that make would run for a target in a clean tree, without running them
+proc dry_run {target} {
+    exec make -C $::root -n -B --no-print-directory $target 2>@1
+}
+
+proc first_line {text pattern} {
+    set index 0
+    foreach line [split $text \n] {
+        if {[string match $pattern $line]} {return $index}
+        incr index
+    }
+    return -1
+}
+
+# Every layout that a configuration in signoff/ extracts
+proc configured_layouts {} {
+    set paths {}
+    foreach config [glob -directory [file join $::root signoff] *.toml] {
+        set channel [open $config r]
+        foreach line [split [read $channel] \n] {
+            if {[regexp {^\s*layout\s*=\s*"([^"]+)"} $line -> path]} {lappend paths $path}
+        }
+        close $channel
+    }
+    lsort -unique $paths
+}
+
+test make-1.1 {the default target draws the layout before its first testbench} -body {
+    set commands [dry_run all]
+    set drawn [first_line $commands "magic *colslice.tcl*"]
+    set bench [first_line $commands "signoff sim *"]
+    list [expr {$drawn >= 0}] [expr {$bench >= 0}] [expr {$drawn < $bench}]
+} -result {1 1 1}
+
+test make-1.2 {the default target makes every layout that a configuration extracts} -body {
+    set commands [dry_run all]
+    set missing {}
+    foreach path [configured_layouts] {
+        if {[first_line $commands "*test -s*$path*"] < 0} {lappend missing $path}
+    }
+    list [llength [configured_layouts]] $missing
+} -match regexp -result {^[1-9]\d* \{\}$}
+
+test make-1.3 {the signoff target runs every configuration once with a job count} -body {
+    set commands [dry_run signoff]
+    set configs [lsearch -all -inline -not [glob -tails -directory [file join $::root signoff] *.toml] *.limits.toml]
+    set runs {}
+    foreach config $configs {
+        lappend runs [regexp -all -line -- "^signoff run -j \[1-9\]\\d* signoff/$config\$" $commands]
+    }
+    list [llength $configs] [lsort -unique $runs]
+} -match regexp -result {^[1-9]\d* 1$}
+
+cleanupTests

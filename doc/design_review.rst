@@ -294,3 +294,161 @@ results were reviewed once more. Each finding came with its failing case.
        sf_cold). With the extracted slice the march at sf_cold still takes
        903 s inside CI, so the run time stays on the open list.
      - march at every corner in CI; CI's wall time in the README
+
+Review of the macro layout plan
+-------------------------------
+
+Once the specification was built, the plan's sections on the macro layout, the trim step's conclusion, read
+power, simulation cost and build order were reviewed by one reviewer with the specification, the plan, the
+trial records and the project as built. The numbers follow the plan's own review table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - signoff stops at the first cell that it lists, and the access, march,
+       wake, sleepcut, firing and model decks reach ``bazot_fixed`` or
+       ``core``, so a layout key on the whole macro would reach only the
+       leakage, power and search decks.
+     - serious
+     - Until the last layout step the listed cells are leaves, so every
+       deck reaches them. At the last step the key goes to ``core``, which
+       every macro deck instantiates.
+     - signoff's notes on each macro row name the cells still simulated as
+       schematics; the bit cell and the slice are extracted in every macro
+       testbench now
+   * - 17
+     - With the trim controller's routed block inside every macro run, each
+       run would hold about 12,000 MOSFETs and the spec check would pass the
+       120 minutes of a CI run.
+     - serious
+     - The controller stays a gate netlist in the leakage, power and search
+       decks only, and the number of jobs follows the machine's memory.
+     - ``make signoff`` job count; CI wall time and peak memory per testbench
+       in the README
+   * - 18
+     - Read power stood at 0.996 mW against 1.0 mW, and the DOUT branch to
+       the trim controller (about 110 fF) would cost about 18 uW if it
+       toggled in reads, while a drawn replica column adds wire to RBL.
+     - serious
+     - The DOUT gates closed outside a search sit beside the output
+       latches, the branch and RBL carry estimated loads, and the read
+       energy was lowered to bring the row under 0.95 mW.
+     - power testbench at tt with the estimated loads
+   * - 19
+     - The trim controller's stock flow routes on metal 4 and metal 5, where
+       the slice's VDDP straps run, and a VDD strap over a VDDP strap
+       bypasses the headers.
+     - serious
+     - A layer map: the controller on metal 1 to 4, array straps only
+       mid-column on metal 4 and stopping 0.3 um short of the slice tile,
+       the macro's grid on metal 5. The drawn array uses no metal 4.
+     - DRC and LVS of the array on the slice tile (``columns``); the
+       assembled macro later
+   * - 20
+     - The trim step's conclusion was not shown, and the records that the
+       locked row names did not exist.
+     - serious
+     - The sense enable level trial was run again at the five corners and
+       the five crossings, and the four attempts have their records.
+     - the records Trim step, attempt 2 to 5; the trim step row printed as
+       out of reach with its best figure
+   * - 21
+     - The array's bottom row could face the slice with NMOS only, but the
+       slice's precharge PMOS sit in a VDDP well drawn to its top edge, so a
+       VDD well of the array could merge with it and bypass the headers.
+     - minor
+     - The bottom row faces the slice with its VSS side and keeps the whole
+       n-well spacing (1.27 um) on its own side.
+     - DRC and LVS of ``columns``; leakage and wake rows
+   * - 22
+     - ``sae_split`` has a minimum only, so a replica that fires late after
+       the bit cell is extracted would pass while the read costs more
+       energy and time.
+     - minor
+     - The access testbench prints the BL and RBL capacitances, and the
+       split has a maximum as well.
+     - access testbench (``bl_cap_ff``, ``rbl_cap_ff``); project row
+       ``sae_split``
+   * - 23
+     - The trim controller's 64 code pins are spread over its four sides, so
+       straight wires cannot join them to the slice tile's ordered code
+       pins.
+     - minor
+     - The flow is to place the code pins in column order on the edge that
+       faces the slice tile when the controller is placed in the macro.
+     - open until the macro is assembled; DRC and LVS of the assembled
+       macro
+
+Review of the built specification
+---------------------------------
+
+After the specification was built, the project as it stood was reviewed against the specification and the
+plan once more.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The trim step misses at three of the five corners and at every
+       crossing. Four attempts on the slice and four sense enable laws show
+       it out of reach for a load-imbalance trim over the specified range,
+       and a law fitted to the five sign-off corners misses at 1.98 V and
+       -40 C.
+     - serious
+     - No circuit is built for a law that holds at the sign-off corners
+       only. The row stays printed as out of reach with its best figure.
+     - the records Trim step, attempt 2 to 5; trimcurve at every corner in
+       CI
+   * - 2
+     - Read power was 0.996 mW against 1.0 mW, 0.4 % of margin, and the
+       layout adds wire that the levels did not carry.
+     - serious
+     - Estimated loads for the DOUT branch and RBL, the DOUT gates beside
+       the output latches, and a lower read energy.
+     - power testbench at tt
+   * - 3
+     - CI took 62 minutes on 8 cores in a clean clone, twice its aim, with
+       three jobs because of memory, so a machine with fewer cores would
+       come near the 120-minute limit.
+     - serious
+     - The bit cell rows moved to their own configuration, the slice and bit
+       cell configurations run beside the macro's, and the macro's job count
+       follows the memory and the cores.
+     - CI wall time and the time and peak memory of each testbench in the
+       README
+   * - 4
+     - ``make``, the README's first command, failed on a fresh clone because
+       it did not draw the slice that its testbenches extract, and no check
+       ran it.
+     - serious
+     - The default target depends on the layout.
+     - ``tests/make.test`` (a dry run of the default target from a clean
+       tree draws every configured layout before its first testbench)
+   * - 5
+     - A waveform file was committed at the project's root. The model bench
+       ran the access deck from the root, where the deck wrote it.
+     - minor
+     - The file is removed, the model bench runs ngspice in its run folder,
+       and run output at the root is ignored.
+     - ``git status`` after a run of the model bench
+   * - 6
+     - ``make wake-phases``, ``sleepcut-corners``, ``crossings`` and
+       ``trim-corners`` were not run again after the control gained the
+       ACCEPT latch.
+     - moderate
+     - Each was run once on the final netlists, and the results are in the
+       design notes, failures too.
+     - the make targets named

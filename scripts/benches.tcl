@@ -235,6 +235,27 @@ proc march {} {
     set ::period $normal
 }
 
+# BITLINE LOAD
+# A column and the replica column apart from the macro, every row off and the slice idle (precharge, isolation
+# and write driver off). A source steps BL and RBL down by a read's swing, and the charge that it delivers gives
+# the load that the extracted cells and wires put on each line.
+set probe_start 4.0   ;# ns, before the macro's first edge
+set probe_step 0.5    ;# V
+
+proc bitline_load {} {
+    set start [ns $::probe_start]
+    set end [ns [expr {$::probe_start + 1}]]
+    set text "\n* BITLINE LOAD PROBES\n"
+    append text "vprobe_supply probe_supply 0 {vdd}\n"
+    foreach line {bl rbl} {
+        append text "vprobe_$line probe_$line 0 pwl(0 {vdd} $start {vdd} $end {vdd-$::probe_step})\n"
+    }
+    append text "xprobe_column probe_bl probe_supply [lrepeat 16 0] probe_supply probe_supply 0 0 0\n"
+    append text "+ 0 0 0 probe_supply 0 probe_q probe_qb probe_supply probe_supply 0 column\n"
+    append text "xprobe_replica probe_rbl 0 probe_supply probe_supply 0 replica_column\n"
+    return $text
+}
+
 # ACCESS
 # Words 5 and 10 hold opposite data, so every output toggles on each of the last two reads.
 proc access {} {
@@ -242,7 +263,7 @@ proc access {} {
     set cycles [list [dict create op write word 5 data $data] [dict create op write word 10 data [expr {$data ^ 0xFFFF}]] \
         [dict create op read word 5] [dict create op read word 10] [dict create op read word 5] [dict create op idle]]
     set text [deck_head "BAZOT access: clock to DOUT, slowest bit and edge, after a row of opposite data"]
-    append text [drivers $cycles] [macro_instance]
+    append text [drivers $cycles] [macro_instance] [bitline_load]
     set measures ""
     set names {}
     foreach index {3 4} {
@@ -259,7 +280,8 @@ proc access {} {
         lappend probes "v(xmacro.xcore.xarray.xcolumn$column.xslice.sl) v(xmacro.xcore.xarray.xcolumn$column.xslice.slb)" \
             "v(xmacro.xcore.xarray.bl$column) v(xmacro.xcore.xarray.blb$column)"
     }
-    append text "\n* CHECKS\n.control\n[save_line "v(clk) v(xmacro.xcore.sae) [join $probes]"][transient 0.1n [stop_time $cycles]]"
+    append text "\n* CHECKS\n.control\n[save_line "v(clk) v(xmacro.xcore.sae) [join $probes] i(vprobe_bl) i(vprobe_rbl)"]"
+    append text [transient 0.1n [stop_time $cycles]]
     append text $measures
     append text "compose delays values [join $names]\n"
     append text "let access_ns = vecmax(delays) * 1e9\n"
@@ -283,6 +305,12 @@ proc access {} {
     append text "compose lows values [join $lows]\n"
     append text "let read_bitline_pct = vecmin(lows) / supply * 100\n"
     append text "print read_bitline_pct\n"
+    append text "* Bitline and replica bitline load from the charge of their probe steps\n"
+    foreach line {bl rbl} {
+        append text "meas tran ${line}_charge integ i(vprobe_$line) from=[ns $::probe_start] to=[ns [expr {$::probe_start + 4}]]\n"
+        append text "let ${line}_cap_ff = abs(${line}_charge) / $::probe_step * 1e15\n"
+        append text "print ${line}_cap_ff\n"
+    }
     append text "* Column 0 through the reads, for the datasheet's read waveform\n"
     append text "wrdata read_waveform.txt v(clk) v(xmacro.xcore.sae) v(xmacro.xcore.xarray.bl0) v(xmacro.xcore.xarray.blb0) v(dout0)\n"
     append text ".endc\n.end\n"

@@ -61,7 +61,7 @@ proc core_level {} {
     append text [wrap [concat xcontrol CLK CE WE [range A 4] [range DIN 16] CAL_BUSY CAL_FIRE READY rst_b rbl \
         [range al 4] [range dq 16] pre_b iso_b sae wen wlen rwl busy accepted VDDP VSS control]] \n
     append text "xaccept_iso accepted iso VSS VSS VPWR VPWR ACCEPT sky130_fd_sc_hd__lpflow_inputiso0p_1\n"
-    append text "xreplica rbl rwl pre_b VDDP VSS replica\n"
+    append text "xreplica rbl rwl pre_b VDDP VSS replica_column\n"
     append text [wrap [concat xrowdec [range al 4] wlen clamp [range wl 16] VDDP VSS rowdec]] \n
     append text "\n* ARRAY\n"
     append text [wrap [concat xarray [range wl 16] pre_b iso_b sae wen [range dq 16] [range CODE 64] HALF \

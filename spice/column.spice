@@ -25,3 +25,12 @@ xslice BL BLB PRE_B ISO_B SAE WEN D C0 C1 C2 C3 HALF Q QB VDDP VSS colslice
 cwire_bl BL VSS {6e-15*cvpp_cor}
 cwire_blb BLB VSS {6e-15*cvpp_cor}
 .ends column
+
+* replica column: the replica cells with the wiring of a bitline over the array
+.subckt replica_column RBL RWL PRE_B VDDP VSS
+xreplica RBL RWL PRE_B VDDP VSS replica
+
+* WIRE LOAD
+* About 35 um of metal 2 beside the array, estimated like a bitline.
+cwire_rbl RBL VSS {6e-15*cvpp_cor}
+.ends replica_column

@@ -18,7 +18,7 @@ xcontrol CLK CE WE A0 A1 A2 A3 DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9
 + dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15 pre_b iso_b sae wen wlen rwl busy accepted VDDP VSS 
 + control
 xaccept_iso accepted iso VSS VSS VPWR VPWR ACCEPT sky130_fd_sc_hd__lpflow_inputiso0p_1
-xreplica rbl rwl pre_b VDDP VSS replica
+xreplica rbl rwl pre_b VDDP VSS replica_column
 xrowdec al0 al1 al2 al3 wlen clamp wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 
 + wl15 VDDP VSS rowdec
 

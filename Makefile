@@ -3,7 +3,7 @@ TYPED := replica rowdec control sequencer header doutlatch
 CELLS := $(DRAWN) $(TYPED)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-LEVELS := spice/array.spice spice/core.spice spice/macro.spice
+LEVELS := spice/array.spice spice/core.spice spice/macro.spice spice/bitarray.spice spice/columns.spice
 DECKS := march access wake leakage power sleepcut firing search
 CONFIG := signoff/bazot.toml
 CORNER ?= tt
@@ -64,15 +64,21 @@ check-generated:
 	for deck in $(DECKS); do diff -q benches/$$deck.sp build/generated/benches/$$deck.sp || exit 1; done
 
 # LAYOUT
-# Magic draws the slice and its tile of sixteen in about a second, so the layout is always redrawn.
+# Magic draws the slice, the bit cell, the array and their tiles in a few seconds, so the layout is always
+# redrawn. The array script places the slice tile as written, so the slice is drawn first.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := colslice colslice_tile bitcell bitarray columns
 
 layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/colslice.tcl
-	test -s build/layout/colslice.gds -a -s build/layout/colslice_tile.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/array.tcl
+	for cell in $(LAYOUTS); do test -s build/layout/$$cell.gds || exit 1; done
 
+# The corner of the array on the slice tile: the two lowest rows of columns 0 and 1 over the slice's precharge.
 layout-png: layout
 	$(PYTHON_EXE) scripts/slice_png.py build/layout/colslice.gds doc/colslice.png
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/bitcell.gds doc/bitcell.png 900
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/columns.gds doc/array_corner.png 640 -0.5 52.5 10.5 63.5
 
 # The datasheet's plots from the last signoff run of the macro: trim curve, read waveform, access and decision.
 datasheet-plots:

@@ -3,17 +3,7 @@ set width 5.0
 set out build/layout
 
 # DRAWING HELPERS
-proc i {v} {expr {int(round($v * 200.0))}}
-proc um {v} {return [format %.3fum $v]}
-
-proc r {layer x1 y1 x2 y2} {
-    box values [i [expr {min($x1, $x2)}]] [i [expr {min($y1, $y2)}]] [i [expr {max($x1, $x2)}]] [i [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc rc {layer x y w h} {
-    r $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 proc pitch {l nf} {expr {$nf > 1 && $l < 0.19 ? 0.48 : $l + 0.29}}
 proc strip {l nf x j} {expr {$x + ($j - $nf / 2.0) * [pitch $l $nf]}}
@@ -37,36 +27,7 @@ proc device {name model w l nf x y {orient 0}} {
     identify $name
 }
 
-proc polycontact {x y} {
-    rc poly $x $y 0.27 0.33
-    rc pc $x $y 0.17 0.17
-    rc li $x $y 0.33 0.17
-}
-
-proc mcon {x y {dir v}} {
-    rc mcon $x $y 0.17 0.17
-    if {$dir eq "v"} {rc m1 $x $y 0.23 0.29} else {rc m1 $x $y 0.29 0.23}
-}
-
-proc via1 {x y {m1dir v} {m2dir v}} {
-    rc via1 $x $y 0.26 0.26
-    if {$m1dir eq "v"} {rc m1 $x $y 0.26 0.33} else {rc m1 $x $y 0.33 0.26}
-    if {$m2dir eq "v"} {rc m2 $x $y 0.26 0.33} else {rc m2 $x $y 0.33 0.26}
-}
-
-proc via2 {x y} {
-    rc via2 $x $y 0.28 0.28
-    rc m2 $x $y 0.28 0.37
-    rc m3 $x $y 0.33 0.33
-}
-
 proc m3pad {x y} {rc m3 $x $y 0.49 0.49}
-
-proc via3 {x y} {
-    rc via3 $x $y 0.32 0.32
-    rc m3 $x $y 0.32 0.38
-    rc m4 $x $y 0.33 0.33
-}
 
 # A gate contact carried up to metal 2 (or 3)
 proc gatestack {x y {top 2}} {
@@ -649,18 +610,6 @@ r m4 1.05 0 1.35 [expr {$l2c + 0.165}]
 r m4 3.65 0 3.95 [expr {$l2c + 0.165}]
 
 # PORTS
-# A label on metal, with a short piece of that metal drawn in the cell that owns the label
-proc pin {name layer x y} {
-    switch $layer {
-        m1 {rc m1 $x $y 0.3 0.3}
-        m2 {rc m2 $x $y 0.14 0.6}
-        m3 {rc m3 $x $y 0.6 0.34}
-        m4 {rc m4 $x $y 0.3 0.8}
-    }
-    box values [i $x] [i $y] [i $x] [i $y]
-    label $name FreeSans 0.1um 0 0 0 c $layer
-    port make
-}
 pin BL m2 1.54 [expr {$top - 0.3}]
 pin BLB m2 3.46 [expr {$top - 0.3}]
 pin PRE_B m3 0.3 $ypre

@@ -112,8 +112,45 @@ proc macro_level {} {
     return $text
 }
 
+# DRAWN ARRAY
+# The sixteen rows of cells as placed in the layout, and the array on the slice tile, for LVS of the drawing.
+proc bitarray_level {} {
+    set text [header]
+    append text [wrap [concat .subckt bitarray [range WL 16] [range BL 16] [range BLB 16] VPWR VSS]] \n
+    for {set row 0} {$row < 16} {incr row} {
+        for {set column 0} {$column < 16} {incr column} {
+            append text "xcell_${row}_$column BL$column BLB$column WL$row VPWR VSS bitcell\n"
+        }
+    }
+    append text ".ends bitarray\n"
+    return $text
+}
+
+proc tile_ports {} {
+    set ports {}
+    for {set column 0} {$column < 16} {incr column} {
+        foreach name {D C0 C1 C2 C3 Q QB} { lappend ports ${name}_$column }
+    }
+    concat $ports PRE_B ISO_B SAE WEN HALF
+}
+
+proc columns_level {} {
+    set text [header]
+    append text [wrap [concat .subckt columns [range WL 16] [tile_ports] VPWR VDDP VSS]] \n
+    append text [wrap [concat xarray [range WL 16] [range bl 16] [range blb 16] VPWR VSS bitarray]] \n
+    set nets {}
+    for {set column 0} {$column < 16} {incr column} {
+        lappend nets bl$column blb$column
+        foreach name {D C0 C1 C2 C3 Q QB} { lappend nets ${name}_$column }
+    }
+    append text [wrap [concat xtile $nets PRE_B ISO_B SAE WEN HALF VDDP VSS colslice_tile]] \n
+    append text ".ends columns\n"
+    return $text
+}
+
 set folder [expr {[llength $argv] ? [lindex $argv 0] : [file join [file dirname [info script]] .. spice]}]
-foreach {name body} [list array [array_level] core [core_level] macro [macro_level]] {
+foreach {name body} [list array [array_level] core [core_level] macro [macro_level] bitarray [bitarray_level] \
+        columns [columns_level]] {
     set stream [open [file join $folder $name.spice] w]
     puts -nonewline $stream $body
     close $stream

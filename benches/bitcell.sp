@@ -2,6 +2,7 @@ BAZOT bitcell: read margin and write trip of one cell
 
 .param ramp=10u
 .csparam stop={40n+2*ramp}
+.csparam sweep_blb={40n+ramp}
 .csparam step={ramp/2000}
 
 vdd vdd 0 {vdd}
@@ -110,13 +111,14 @@ if time[length(time)-1] lt stop*0.999
   quit 1
 end
 * Near the trip the two nodes can linger together and cross more than once, so a flip counts only once
-* they are half the supply apart the other way.
+* they are half the supply apart the other way. A cell with little read margin can also flip back while BL
+* is still low, so the flip of TB is looked for only from the start of the BLB sweep.
 let held = v(xcell.t) - v(xcell.tb)
 let apart = supply/2
 let t_write_t = -1
 let t_write_tb = -1
 meas tran t_write_t when held=-$&apart fall=1
-meas tran t_write_tb when held=$&apart rise=1
+meas tran t_write_tb when held=$&apart rise=1 from=$&sweep_blb
 if t_write_t lt 0 | t_write_tb lt 0
   echo "error: a write did not flip the cell"
   quit 1

@@ -370,6 +370,123 @@ testbench with an error.
   crossing of T and TB would have given 732 mV. A write now counts once T and
   TB are half the supply apart the other way.
 
+Drawn bit cell and array
+------------------------
+
+The bit cell is 5.0 um wide and 2.54 um tall, drawn by painting diffusion,
+poly, contacts and wires in Magic. The NMOS sit along the VSS rail and the
+pull-ups along the VDD rail, and rows are mirrored in pairs so that each rail
+and its taps serve two rows. Each half has its pull-down and access device in
+one diffusion under its bitline, with the storage node contacted between the
+two gates. All gates are horizontal poly. The pull-down and pull-up gates of
+each inverter are contacted near the middle of the cell and joined by local
+interconnect, and each storage node reaches the other inverter's gate line on
+metal 1. The wordline poly runs the full width with one contact to its metal 3
+strap in every cell. Substrate and well taps sit at the column edges on both
+rails, so no diffusion is more than 1.5 um from a tap. BL and BLB run
+straight through on metal 2 at x = 1.54 and 3.46 um, VSS straps on metal 2 at
+the column edges continue those of the slice tile, and a VDD strap on metal 2
+in the middle of the column joins the VDD rails. The array has no metal 4.
+
+The height is set by the pull-ups' HVT implant, which must keep 0.38 um from
+the mirrored row's. Contacts on the shared rails stay 0.18 um inside the cell,
+because a contact split over the cell boundary is written without its cut in
+the cell alone. The array of 16 x 16 cells is 80 um x 41.14 um, including a
+0.5 um gap towards the slice tile in which only the metal 2 lines continue. The
+bottom row faces the tile with its VSS rail, and its n-well starts 2.07 um
+above the tile's edge, where the tile's VDDP well ends.
+
+.. list-table:: Wiring capacitance of the drawn cell and array (Magic, capacitance only, ``signoff extract signoff/bitcell.toml bitcell`` and the pex netlists of ``signoff run signoff/bitcell.toml`` on commit 4c89f39)
+   :header-rows: 1
+
+   * - Net
+     - One cell (fF)
+     - Whole array (fF)
+     - Estimate in the levels (fF)
+   * - BL, BLB
+     - 0.585, 0.589
+     - 9.1 (16 cells), 12.5 with the slice's part
+     - 6 over the array
+   * - WL
+     - 1.65
+     - 25.4 to 26.3 (16 cells)
+     - 9
+   * - T, TB
+     - 1.45, 1.37
+     -
+     -
+
+The access device's bitline junction is 0.111 um2 with 1.37 um of perimeter,
+against 0.122 um2 and 1.42 um that the schematic's symbols write for it. The
+wordline load is nearly three times the estimate in the array level, and most
+of it is to VSS (1.09 fF of the 1.65 fF per cell).
+
+.. list-table:: Bit cell margins in mV on the extracted cell (``signoff run -j 2 signoff/bitcell.toml`` on commit 4c89f39 for 30 samples, ``signoff sim`` with ``--samples 0`` for the nominal cell)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_hot
+     - fs_hot
+     - sf_cold
+   * - Read margin, least of 30 samples
+     - 341.6
+     - 315.5
+     - 300.7
+     - 348.7
+     - 259.0
+   * - Read margin, no mismatch
+     - 403.3
+     - 376.0
+     - 366.5
+     - 412.0
+     - 316.5
+   * - Write trip, least of 30 samples
+     - 555.2
+     - 410.8
+     - 703.7
+     - 314.5
+     - 591.2
+   * - Write trip, no mismatch
+     - 684.7
+     - 536.8
+     - 827.6
+     - 438.6
+     - 724.2
+
+The extracted cell's devices are numbered in another order than the
+schematic's, so each sample draws its mismatch differently, and the least of
+30 moves by more than the nominal figures do.
+
+- **Magic found 12 errors in the taps of the cell alone (licon.7).** Taps
+  0.5 um wide left their contacts 0.065 um from one side, and Magic's rules
+  need 0.12 um on two opposite sides. The taps are 0.6 um wide, still 0.31 um
+  from the nearest transistor diffusion.
+- **The cell passed DRC alone, the array did not.** ``signoff run
+  signoff/bitcell.toml --only drc,lvs,pex`` gave 240 via.2 and 480 m2.2
+  errors in the KLayout deck and 1920 met2.2 errors in Magic's rules on the
+  array. The VSS strap vias sat 0.13 um from each column edge, which put the
+  cuts of neighbouring columns 0.11 um apart, and the via pads of mirrored
+  rows left 0.03 um notches beside the straps. The vias now sit 0.175 um in,
+  and their pads reach the rail's centre line, where they merge with the
+  mirrored row's.
+- **Via pads notched the VSS rail.** The same run then gave 240 m1.2 errors
+  (KLayout) and 960 met1.2 (Magic): the via pads stood 0.045 um above rails of
+  0.3 um half-width, 0.09 um apart across the column boundary. The rails are
+  0.35 um on each side of the boundary now.
+- **The planted fault voided a run instead of failing the row.** With the
+  pull-downs at 0.42 um, sample 28 at ff_hot flipped T at BL = 0.868 V and
+  flipped back 3.6 ns later while BL was still falling. The bitcell testbench
+  took that second flip for the write of TB and stopped with an error, so the
+  row had no value there and the fault did not count as caught
+  (``signoff run -j 2 signoff/bitcell.toml`` on commit 855b85d). The testbench
+  now looks for the flip of TB from the start of the BLB sweep. The drawn
+  cell's figures did not change (write trip 555.2 mV at tt before and after).
+  With the fault every run now gives its figures, and the read margin row
+  misses in 14 of 150 samples, down to 118.1 mV at ff_hot (the fault run of
+  ``signoff run -j 2 signoff/bitcell.toml`` on commit 4c89f39).
+
 Drawn schematics
 ----------------
 

@@ -78,6 +78,21 @@ and SLB are routed as mirror images and carry 9.48 fF of wiring each, within 0.0
 
 Every macro testbench simulates the slice as Magic extracts it (capacitance only) in all sixteen columns.
 
+## Bit cell and array
+
+The 6T cell is drawn by `layout/bitcell.tcl` at logic rules, 5.0 um wide and 2.54 um tall, with the NMOS along
+the VSS rail and the hvt pull-ups along the VDD rail. Rows are mirrored in pairs so that neighbours share both
+rails and their taps. BL and BLB run straight through on metal 2 at the slice's positions, the wordline is poly
+with a metal 3 strap, and the VSS straps of the slice continue on metal 2 at the column edges.
+`layout/array.tcl` places the 16 x 16 array (80 um x 41.14 um) and sets it on the slice tile as `columns`, with
+the bottom row's VSS side towards the slice and its VDD n-well 2.07 um from the slice's VDDP well.
+signoff/bitcell.toml checks the cell, the array and `columns` for DRC and LVS and runs the bit cell rows on the
+extracted cell. The macro testbenches still use the cell's schematic.
+
+![Bit cell layout](doc/bitcell.png)
+
+![Corner of the array on the slice tile](doc/array_corner.png)
+
 ## Results
 
 Corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 105 C, high R and C), ff_hot (1.98 V, 105 C, low R and C),
@@ -170,7 +185,7 @@ extracted slice's own wiring keeps Magic's typical values.
 
 ```
 make          # netlists the schematics, then runs the march and access testbenches at tt
-make layout   # draws the column slice and its tile of sixteen into build/layout/
+make layout   # draws the column slice, the bit cell, the array and both tiles into build/layout/
 make flow     # takes the trim controller through the OpenROAD flow into build/flow/
 make test     # netlists, draws and runs the flow, checks the generated files, runs the Tcl tests, then
               # signoff on each configuration in signoff/
@@ -189,7 +204,9 @@ make test     # netlists, draws and runs the flow, checks the generated files, r
 signoff/bazot.toml judges the macro, with the extracted slice in every testbench and the trim controller's gate
 netlist in the leakage and power testbenches, and signoff/colslice.toml the
 drawn slice alone: DRC in the PDK's KLayout deck and Magic's full rules, LVS with netgen, extraction, and the
-decision from a 50 mV split with the bitlines driven through a source impedance.
+decision from a 50 mV split with the bitlines driven through a source impedance. signoff/bitcell.toml judges the
+drawn bit cell with the same checks, the array and the array on the slice tile for DRC and LVS, and the cell's
+read margin and write trip with 30 mismatch samples at every corner on its extraction.
 
 A whole-macro transient holds about 4 GB of memory, and 8 GB with the trim controller's gate netlist, so
 `make signoff` runs signoff with three jobs (`JOBS=N` changes it); four jobs ran out of memory.
@@ -208,7 +225,7 @@ Longer runs stay out of CI and are make targets:
 | `make search-transistors` | the trim search on transistors: the whole macro with the controller's gate netlist, two mismatch samples at tt, through column 0's search and end check |
 | `make flow-check` | reset and code shifts of the controller's SPICE netlist at tt |
 | `make noise` | the sense amplifier's input-referred noise, an estimate from `.noise` at tt |
-| `make layout-png` | the picture of the slice, doc/colslice.png |
+| `make layout-png` | the pictures of the slice, the bit cell and the corner of the array on the slice tile |
 | `make datasheet-plots` | the datasheet's plots from the last signoff run of the macro |
 
 ## Repository
@@ -217,11 +234,11 @@ Longer runs stay out of CI and are make targets:
 |---|---|
 | `rtl/` | The trim controller `bazot_trim` and the real-number model `bazot_model` (SystemVerilog) |
 | `flow/` | The OpenROAD flow of the trim controller: configuration, constraints, retiming and the SPICE writer |
-| `layout/` | The Magic script of the column slice and its tile |
+| `layout/` | The Magic scripts of the column slice and its tile, the bit cell, and the array with the array on the slice tile, and their drawing procedures (`draw.tcl`) |
 | `cells/` | Leaf cells as xschem schematics (`NAME.sch`): `bitcell` and `colslice` are drawn schematics, the others are typed out from device lists (`NAME.cell`) |
-| `spice/` | Levels above the leaf cells: column and the slice tile (hand-written), array, core and macro (typed out by `scripts/levels.tcl`) |
+| `spice/` | Levels above the leaf cells: column and the slice tile (hand-written), array, core, macro, and the drawn array alone and on the slice tile (typed out by `scripts/levels.tcl`) |
 | `benches/` | ngspice testbenches (the whole-macro decks are typed out by `scripts/benches.tcl`), the Icarus testbenches of the logic, reset and model benches, the command benches, and the configurations that run outside CI (`crossings.toml`, `search.toml`, `noise.toml`) |
-| `scripts/` | Tcl: schematic, netlist and deck generators, the offset measurement and trim search (`offset.tcl`), the model bench's fit (`model.tcl`), the Icarus runner (`icarus.tcl`), the flow figures (`flowfigures.tcl`), the transistor search check (`search.tcl`) and the datasheet plots; Python: the picture of the slice (`slice_png.py`) |
+| `scripts/` | Tcl: schematic, netlist and deck generators, the offset measurement and trim search (`offset.tcl`), the model bench's fit (`model.tcl`), the Icarus runner (`icarus.tcl`), the flow figures (`flowfigures.tcl`), the transistor search check (`search.tcl`) and the datasheet plots; Python: the pictures of the layout (`slice_png.py`, `layout_png.py`) |
 | `tests/` | Tcl tests (`tests/all.tcl`), their inputs (`tests/cases/`) and the planted faults (`tests/faults/`) |
 | `signoff/` | The signoff configuration, the copy of the locked limits and the open items |
 | `doc/` | Datasheet with its plots, design review, design notes, the records of attempts on rows out of reach (`doc/attempts/`) and the picture of the slice |

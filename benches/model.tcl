@@ -106,8 +106,6 @@ proc sense_deck {config full} {
 xcell5 BL BLB WL5 VPWR VSS bitcell
 xcell10 BL BLB WL10 VPWR VSS bitcell
 xslice BL BLB PRE_B ISO_B SAE WEN D VSS VSS VSS VDDP VSS Q QB VDDP VSS colslice
-cwire_bl BL VSS {6e-15*cvpp_cor}
-cwire_blb BLB VSS {6e-15*cvpp_cor}
 .ends load_column
 
 * SUPPLIES
@@ -135,9 +133,6 @@ vready ready 0 pwl(0 0 10n 0 10.1n {vdd})
     append text "+ [join $dqs] pre_b iso_b sae wen wlen rwl busy accepted vddp 0 control\n"
     append text "xreplica rbl rwl pre_b vddp 0 replica_column\n"
     append text "xrowdec al0 al1 al2 al3 wlen 0 [join $wordlines] vddp 0 rowdec\n"
-    foreach wordline $wordlines {
-        append text "cwire_$wordline $wordline 0 {9e-15*cvpp_cor}\n"
-    }
 
     append text "\n* COLUMN 0 AND ITS OUTPUT LATCH\n"
     append text "xcolumn bl0 blb0 [join $wordlines] pre_b iso_b sae wen dq0 0 0 0 vddp 0 q0 qb0 vpwr vddp 0 column\n"

@@ -41,7 +41,7 @@ proc array_level {} {
     append text "\n* WIRE LOAD\n"
     append text "* Lines across the sixteen columns, about 45 um of metal 1 or 2 each, estimated at 0.2 fF/um.\n"
     append text "* Each estimate follows the PDK's capacitance corner through its metal capacitor factor cvpp_cor.\n"
-    foreach line [concat [range WL 16] PRE_B ISO_B SAE WEN HALF] {
+    foreach line {PRE_B ISO_B SAE WEN HALF} {
         append text "cwire_[string tolower $line] $line VSS {9e-15*cvpp_cor}\n"
     }
     append text ".ends array\n"

@@ -43,22 +43,6 @@ xcolumn15 BL15 BLB15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13
 * WIRE LOAD
 * Lines across the sixteen columns, about 45 um of metal 1 or 2 each, estimated at 0.2 fF/um.
 * Each estimate follows the PDK's capacitance corner through its metal capacitor factor cvpp_cor.
-cwire_wl0 WL0 VSS {9e-15*cvpp_cor}
-cwire_wl1 WL1 VSS {9e-15*cvpp_cor}
-cwire_wl2 WL2 VSS {9e-15*cvpp_cor}
-cwire_wl3 WL3 VSS {9e-15*cvpp_cor}
-cwire_wl4 WL4 VSS {9e-15*cvpp_cor}
-cwire_wl5 WL5 VSS {9e-15*cvpp_cor}
-cwire_wl6 WL6 VSS {9e-15*cvpp_cor}
-cwire_wl7 WL7 VSS {9e-15*cvpp_cor}
-cwire_wl8 WL8 VSS {9e-15*cvpp_cor}
-cwire_wl9 WL9 VSS {9e-15*cvpp_cor}
-cwire_wl10 WL10 VSS {9e-15*cvpp_cor}
-cwire_wl11 WL11 VSS {9e-15*cvpp_cor}
-cwire_wl12 WL12 VSS {9e-15*cvpp_cor}
-cwire_wl13 WL13 VSS {9e-15*cvpp_cor}
-cwire_wl14 WL14 VSS {9e-15*cvpp_cor}
-cwire_wl15 WL15 VSS {9e-15*cvpp_cor}
 cwire_pre_b PRE_B VSS {9e-15*cvpp_cor}
 cwire_iso_b ISO_B VSS {9e-15*cvpp_cor}
 cwire_sae SAE VSS {9e-15*cvpp_cor}

@@ -18,12 +18,6 @@ xcell13 BL BLB WL13 VPWR VSS bitcell
 xcell14 BL BLB WL14 VPWR VSS bitcell
 xcell15 BL BLB WL15 VPWR VSS bitcell
 xslice BL BLB PRE_B ISO_B SAE WEN D C0 C1 C2 C3 HALF Q QB VDDP VSS colslice
-
-* WIRE LOAD
-* About 35 um of metal 2 over the array, estimated at 0.17 fF/um with its neighbours and scaled
-* with the PDK's capacitance corner.
-cwire_bl BL VSS {6e-15*cvpp_cor}
-cwire_blb BLB VSS {6e-15*cvpp_cor}
 .ends column
 
 * replica column: the replica cells with the wiring of a bitline over the array
@@ -31,6 +25,7 @@ cwire_blb BLB VSS {6e-15*cvpp_cor}
 xreplica RBL RWL PRE_B VDDP VSS replica
 
 * WIRE LOAD
-* About 35 um of metal 2 beside the array, estimated like a bitline.
-cwire_rbl RBL VSS {6e-15*cvpp_cor}
+* The bitline wiring of sixteen extracted bit cells (0.585 fF each, Magic's typical values like the cells'
+* own), so that RBL and BL keep their ratio at every corner.
+cwire_rbl RBL VSS 9.36f
 .ends replica_column

@@ -86,7 +86,7 @@ LAYOUTS := colslice colslice_tile bitcell bitarray columns
 layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/colslice.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/array.tcl
-	for cell in $(LAYOUTS); do test -s build/layout/$$cell.gds || exit 1; done
+	for gds in $(LAYOUTS:%=build/layout/%.gds); do test -s $$gds || exit 1; done
 
 # The corner of the array on the slice tile: the two lowest rows of columns 0 and 1 over the slice's precharge.
 layout-png: layout

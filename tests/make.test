@@ -41,7 +41,11 @@ test make-1.2 {the default target makes every layout that a configuration extrac
     set commands [dry_run all]
     set missing {}
     foreach path [configured_layouts] {
-        if {[first_line $commands "*test -s*$path*"] < 0} {lappend missing $path}
+        set checked 0
+        foreach line [split $commands \n] {
+            if {[string match "*test -s*" $line] && [string first $path $line] >= 0} {set checked 1}
+        }
+        if {!$checked} {lappend missing $path}
     }
     list [llength [configured_layouts]] $missing
 } -match regexp -result {^[1-9]\d* \{\}$}

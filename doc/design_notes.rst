@@ -44,6 +44,30 @@ Simulation set-up
   about 3.9 GB, because each instance gets its own copy of the binned model.
   Six runs side by side with other work exhausted 24 GB. ``make signoff`` runs
   signoff with five jobs.
+- **A compatibility mode did not save memory here.** A deck of 400 kit NMOS
+  instances held 419 MB in plain ngspice and 331 MB with
+  ``set ngbehavior=hs`` or ``hsa``. signoff's own start-up file already sets
+  ``ngbehavior=hsa``, so an extra ``set ngbehavior=hs`` in ``[spice] init``
+  left the access testbench at tt at 4.17 GB and every figure to the last
+  digit (``signoff sim`` of the access testbench at tt with and without the
+  line, commit 65a4522). We do not set it.
+- **Sixteen slices in one deck ran slower than sixteen decks.** trimcurve
+  fires the sixteen codes of a bisection step one deck each. Putting all
+  sixteen in one deck took trimcurve at tt from 179 s to 214 s and from
+  0.15 to 2.1 GB, because loading sixteen extracted slices took 8 s and the
+  common time step slowed the analysis from 0.28 s a slice to 11 s a deck.
+  trimcurve keeps one slice a deck.
+- **``make`` failed on a fresh clone.** The default target netlisted the
+  schematics and ran the march, but the macro testbenches extract the drawn
+  slice, and nothing drew it (``signoff sim`` stopped on the missing
+  ``build/layout/colslice.gds``). The default target now depends on the
+  layout, and ``tests/make.test`` checks in a dry run that every layout a
+  configuration names is drawn before the first testbench.
+- **A waveform appeared at the project's root.** The model testbench runs the
+  access deck, whose waveform for the datasheet is written to the working
+  folder, and it started ngspice from the root. The model testbench now
+  starts ngspice in its run folder, and files of run output at the root are
+  ignored by git.
 
 Column slice
 ------------

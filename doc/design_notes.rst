@@ -50,7 +50,7 @@ Simulation set-up
   ``ngbehavior=hsa``, so an extra ``set ngbehavior=hs`` in ``[spice] init``
   left the access testbench at tt at 4.17 GB and every figure to the last
   digit (``signoff sim`` of the access testbench at tt with and without the
-  line, commit 65a4522). We do not set it.
+  line, commit fecf539). We do not set it.
 - **Sixteen slices in one deck ran slower than sixteen decks.** trimcurve
   fires the sixteen codes of a bisection step one deck each. Putting all
   sixteen in one deck took trimcurve at tt from 179 s to 214 s and from

@@ -185,6 +185,12 @@ firing counts only if the control reports that it accepted the edge. A firing re
 or because READY rose too close to the edge, is repeated. SLEEP during a search pauses it with every code
 kept, and the firing that was running is repeated after wake.
 
+The largest trim step exceeds its 6.0 mV limit at tt, ff_hot and sf_cold (7.13, 8.11 and 6.64 mV in the run of
+``.ci/run`` on commit 309e300), while the reach is at least 42.0 mV both ways at every corner. A step within
+6.0 mV is out of reach for a load-imbalance trim over the specified range of 1.62 to 1.98 V and -40 to 105 C.
+Its gain follows the supply, and a sense enable level that would hold it still needs a reference that the macro
+does not have (the records Trim step, attempt 2 to 5).
+
 **Readback.** With CAL_BUSY low, hold CODE_SHIFT high and CODE_LOAD low for 64 rising edges. CODE_SO shows
 column 0 bit 0 before the first edge, and each edge rotates the chain by one bit (column 0 bit 1 next, column
 15 bit 3 last). After 64 edges every code is back in place.

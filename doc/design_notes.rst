@@ -197,6 +197,13 @@ a bias from a replica of the latch pair. That block would be gated by ``SAE``
 and would need its own start-up row. The trim step row stays open with its best
 figure.
 
+The row is out of reach after four recorded attempts, the records Trim step,
+attempt 2 to 5. Attempts 2 to 4 are the rows above. Attempt 5 fed the slice's
+``sae`` buffers in the trimcurve deck from an ideal level that follows supply,
+temperature and an NMOS copy of the tail. The laws that met the row at the
+five locked corners missed it at crossings inside the specified range, such as
+fs at 1.98 V and -40 C, and no such level was built into the macro.
+
 Offset measurement and trim search
 ----------------------------------
 

@@ -99,7 +99,7 @@ trim controller's own checks. Unmet figures are in bold and stand in `signoff/pe
 | Offset after trim, 30 mismatch samples (mV) | within ±5.0 | -3.32 to 2.93 | | | | | extracted | met |
 | Offset before trim, 30 mismatch samples (mV) | reported | -12.3 to 18.9 | | | | | extracted | reported |
 | Trim reach, down and up (mV) | at least 40 | 53.2, 53.3 | 44.5, 44.5 | 60.1, 60.2 | 42.0, 42.1 | 49.2, 49.2 | extracted | met |
-| Trim step, largest (mV) | at most 6.0 | **7.13** | 5.96 | **8.11** | 5.66 | **6.64** | extracted | open |
+| Trim step, largest (mV) | at most 6.0 | **7.13** | 5.96 | **8.11** | 5.66 | **6.64** | extracted | out of reach after four attempts |
 | First correct read after wake (ns) | at most 20 | 14.6 | 16.7 | 14.0 | 16.0 | 16.8 | extracted | met |
 | Power-down leakage, 1.98 V, 105 C (uA) | at most 5.0 | | | 0.370 | | | extracted, with controller | met |
 | Read power, 100 MHz, all outputs toggling (mW) | at most 1.0 | 0.996 | | | | | extracted, with controller | met |

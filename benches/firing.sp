@@ -74,6 +74,7 @@ xdrive_cal_fire source_cal_fire 0 0 vdrive vdrive cal_fire sky130_fd_sc_hd__buf_
 * CORE WITH FIXED CODES
 xcore clk ce we a0 a1 a2 a3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 sleep reset_n ready accept cal_busy cal_fire
++ cal_dout0 cal_dout1 cal_dout2 cal_dout3 cal_dout4 cal_dout5 cal_dout6 cal_dout7 cal_dout8 cal_dout9 cal_dout10 cal_dout11 cal_dout12 cal_dout13 cal_dout14 cal_dout15
 + tie_low tie_low tie_low tie_low tie_high tie_high tie_high tie_high tie_low tie_low tie_low tie_low tie_high tie_high tie_high tie_high tie_low tie_low tie_low tie_low tie_high tie_high tie_high tie_high tie_low tie_low tie_low tie_low tie_high tie_high tie_high tie_high
 + tie_low tie_low tie_low tie_low tie_high tie_high tie_high tie_high tie_low tie_low tie_low tie_low tie_high tie_high tie_high tie_high tie_low tie_low tie_low tie_low tie_high tie_high tie_high tie_high tie_low tie_low tie_low tie_low tie_high tie_high tie_high tie_high tie_low vpwr 0 core
 xtie 0 0 vpwr vpwr tie_high tie_low sky130_fd_sc_hd__conb_1

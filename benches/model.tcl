@@ -128,7 +128,7 @@ vready ready 0 pwl(0 0 10n 0 10.1n {vdd})
     }
     append text "xcontrol clk ce we a0 a1 a2 a3 [join $dins] 0 0 ready rst_b rbl al0 al1 al2 al3\n"
     append text "+ [join $dqs] pre_b iso_b sae wen wlen rwl busy accepted vddp 0 control\n"
-    append text "xreplica rbl rwl pre_b vddp 0 replica\n"
+    append text "xreplica rbl rwl pre_b vddp 0 replica\ncwire_rbl rbl 0 {6e-15*cvpp_cor}\n"
     append text "xrowdec al0 al1 al2 al3 wlen 0 [join $wordlines] vddp 0 rowdec\n"
     foreach wordline $wordlines {
         append text "cwire_$wordline $wordline 0 {9e-15*cvpp_cor}\n"
@@ -136,7 +136,7 @@ vready ready 0 pwl(0 0 10n 0 10.1n {vdd})
 
     append text "\n* COLUMN 0 AND ITS OUTPUT LATCH\n"
     append text "xcolumn bl0 blb0 [join $wordlines] pre_b iso_b sae wen dq0 0 0 0 vddp 0 q0 qb0 vpwr vddp 0 column\n"
-    append text "xdout q0 qb0 0 dout0 vpwr 0 doutlatch\n"
+    append text "xdout q0 qb0 0 0 dout0 cal_dout0 vpwr 0 doutlatch\n"
     append text "xload 0 dout0 0 0 vdrive vdrive load_q sky130_fd_sc_hd__dfxtp_1\ncload dout0 0 10f\n"
 
     append text "\n* OTHER COLUMNS\n"
@@ -228,7 +228,7 @@ proc decision_deck {config splits} {
             append text "xrblb_$index blb_src_$index blb_$index sky130_fd_pr__res_generic_po w=1 l=20\n"
             append text "cbl_$index bl_$index 0 14f\ncblb_$index blb_$index 0 14f\n"
             append text "xslice_$index bl_$index blb_$index pre_b_$index iso_b_$index sae_$index 0 0 0 0 0 vdd 0 q_$index qb_$index vdd 0 colslice\n"
-            append text "xdout_$index q_$index qb_$index 0 dout_$index vdd 0 doutlatch\n"
+            append text "xdout_$index q_$index qb_$index 0 0 dout_$index cal_dout_$index vdd 0 doutlatch\n"
             append text ".meas tran sl_$index find v(xslice_$index.sl) when v(sae_$index)=$half rise=1\n"
             append text ".meas tran slb_$index find v(xslice_$index.slb) when v(sae_$index)=$half rise=1\n"
             append text ".meas tran t_decide_$index trig v(sae_$index) val=$half rise=1 targ v($output) val=$half rise=1\n"

@@ -98,9 +98,9 @@ module model_tb;
     logic [63:0] shadow_code;
 
     bazot_trim shadow (.clk(clk), .reset_n(reset_n), .cal(cal), .code_shift(code_shift),
-        .code_load(code_load), .code_si(code_si), .ready(ready), .accepted(1'b1), .dout(dout),
-        .cal_busy(shadow_busy), .cal_fire(shadow_fire), .cal_fail(shadow_fail), .half(shadow_half),
-        .code_so(shadow_so), .code(shadow_code));
+        .code_load(code_load), .code_si(code_si), .ready(ready), .accepted(1'b1),
+        .dout(dout & {16{shadow_busy}}), .cal_busy(shadow_busy), .cal_fire(shadow_fire),
+        .cal_fail(shadow_fail), .half(shadow_half), .code_so(shadow_so), .code(shadow_code));
 
     // The controller's end-check flag stays set through the LOAD cycle of the next column.
     localparam logic [2:0] LOAD = 3'd1;

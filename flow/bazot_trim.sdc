@@ -8,12 +8,15 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # DRIVERS AND LOADS
-set data_inputs [get_ports {reset_n cal code_shift code_load code_si ready accepted dout[*]}]
+set data_inputs [get_ports {reset_n cal code_shift code_load code_si ready accepted}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $data_inputs
+# DOUT comes from the gates beside the output latches.
+set_driving_cell -lib_cell sky130_fd_sc_hd__and2_1 -pin X [get_ports {dout[*]}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_4 -pin X [get_ports clk]
 set_load 0.010 [all_outputs]
-# HALF reaches all sixteen slices across the tile.
+# HALF reaches all sixteen slices across the tile, and CAL_BUSY the DOUT gates beside the sixteen output latches.
 set_load 0.050 [get_ports half]
+set_load 0.045 [get_ports cal_busy]
 
 # INPUTS
 set_input_delay -clock CLK -max 3.0 [get_ports {dout[*]}]

@@ -9,7 +9,7 @@ KIT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 # SOURCES
 export VERILOG_FILES = $(ROOT_DIR)/rtl/bazot_trim.sv
 export SYNTH_HDL_FRONTEND = slang
-export SYNTH_BLACKBOXES = sky130_fd_sc_hd__dlclkp_1 sky130_fd_sc_hd__and2_1
+export SYNTH_BLACKBOXES = sky130_fd_sc_hd__dlclkp_1
 
 # The gate netlist runs in the macro's transistor testbenches, where every device costs memory, so
 # synthesis maps for area and the ports are left unbuffered: the macro's own wires drive them.

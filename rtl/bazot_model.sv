@@ -43,10 +43,14 @@ module bazot_model #(
     localparam real T_ACCESS_NS = T_SAE_NS + t_decide(DV_SAE_MV) + T_OUT_NS;
 
     // TRIM CONTROLLER
+    // DOUT reaches the controller through the gates beside the output latches, closed outside a search.
     logic        accepted;
     wire         cal_fire;
     wire         half;
     wire  [63:0] code;
+    wire  [15:0] cal_dout;
+
+    assign cal_dout = DOUT & {16{CAL_BUSY}};
 
     bazot_trim trim (
         .clk        (CLK),
@@ -57,7 +61,7 @@ module bazot_model #(
         .code_si    (CODE_SI),
         .ready      (READY),
         .accepted   (accepted),
-        .dout       (DOUT),
+        .dout       (cal_dout),
         .cal_busy   (CAL_BUSY),
         .cal_fire   (cal_fire),
         .cal_fail   (CAL_FAIL),

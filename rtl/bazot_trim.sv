@@ -8,7 +8,7 @@ module bazot_trim (
     input  logic        code_si,
     input  logic        ready,        // pauses the firings, never decides one
     input  logic        accepted,     // the control started a cycle on the last edge
-    input  logic [15:0] dout,
+    input  logic [15:0] dout,         // low outside a search, gated beside the output latches
     output logic        cal_busy,
     output logic        cal_fire,
     output logic        cal_fail,
@@ -49,15 +49,6 @@ module bazot_trim (
     assign enable = cal | cal_busy | code_shift | !rst_n;
 
     sky130_fd_sc_hd__dlclkp_1 clock_gate (.CLK(clk), .GATE(enable), .GCLK(gclk));
-
-    // DOUT GATING
-    // DOUT toggles in every read, so it enters through gates held closed while no search runs, which
-    // keeps the column select still and saves its power in normal reads.
-    logic [15:0] dout_seen;
-
-    for (genvar b = 0; b < 16; b++) begin : dout_gate
-        sky130_fd_sc_hd__and2_1 gate (.A(dout[b]), .B(cal_busy), .X(dout_seen[b]));
-    end
 
     // DECISION OF THE COLUMN UNDER SEARCH
     // DOUT settles up to 3 ns after the firing edge, and the column select alone takes 2 ns at the
@@ -147,7 +138,7 @@ module bazot_trim (
                 WAIT: begin
                     state <= DECIDE;
                     fired <= accepted;
-                    keep  <= dout_seen[column];
+                    keep  <= dout[column];
                 end
 
                 // Only a firing that the control accepted is decided; any other is repeated.

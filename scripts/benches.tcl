@@ -126,7 +126,7 @@ proc macro_instance {{level fixed}} {
         for {set column 0} {$column < 16} {incr column} {
             lappend code {*}[lrepeat 4 [expr {$column % 2 ? "tie_high" : "tie_low"}]]
         }
-        set text "\n* CORE WITH FIXED CODES\nxcore [join [lrange $pins 0 22]]\n+ [join [lrange $pins 23 end]] accept cal_busy cal_fire\n"
+        set text "\n* CORE WITH FIXED CODES\nxcore [join [lrange $pins 0 22]]\n+ [join [lrange $pins 23 end]] accept cal_busy cal_fire\n+ [all_bits cal_dout%d]\n"
         append text "+ [join [lrange $code 0 31]]\n+ [join [lrange $code 32 end]] tie_low vpwr 0 core\n"
         append text "xtie 0 0 vpwr vpwr tie_high tie_low sky130_fd_sc_hd__conb_1\n"
     }

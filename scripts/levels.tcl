@@ -51,7 +51,7 @@ proc array_level {} {
 # CORE
 proc core_level {} {
     set ports [concat CLK CE WE [range A 4] [range DIN 16] [range DOUT 16] SLEEP RESET_N READY ACCEPT \
-        CAL_BUSY CAL_FIRE [range CODE 64] HALF VPWR VSS]
+        CAL_BUSY CAL_FIRE [range CAL_DOUT 16] [range CODE 64] HALF VPWR VSS]
     set text [header]
     append text [wrap [concat .subckt core $ports]] \n
     append text "\n* POWER\n"
@@ -68,14 +68,17 @@ proc core_level {} {
         [range q 16] [range qb 16] VPWR VDDP VSS array]] \n
     append text "\n* OUTPUT LATCHES\n"
     for {set bit 0} {$bit < 16} {incr bit} {
-        append text "xdout$bit q$bit qb$bit iso DOUT$bit VPWR VSS doutlatch\n"
+        append text "xdout$bit q$bit qb$bit iso CAL_BUSY DOUT$bit CAL_DOUT$bit VPWR VSS doutlatch\n"
     }
     append text "\n* WIRE LOAD\n"
     append text "* VDDP route and the n-wells of the periphery, estimated.\n"
     append text "cwire_vddp VDDP VSS 300f\n"
-    append text "* Clamp line along the decoder and the isolation line along the output latches.\n"
+    append text "* Clamp line along the decoder, isolation and CAL_BUSY lines along the output latches.\n"
     append text "cwire_clamp clamp VSS {10e-15*cvpp_cor}\n"
     append text "cwire_iso iso VSS {10e-15*cvpp_cor}\n"
+    append text "cwire_cal_busy CAL_BUSY VSS {10e-15*cvpp_cor}\n"
+    append text "* Replica bitline along the array's height, estimated like a bitline's metal 2.\n"
+    append text "cwire_rbl rbl VSS {6e-15*cvpp_cor}\n"
     append text "cwire_rst_b rst_b VSS {5e-15*cvpp_cor}\n"
     append text ".ends core\n"
     return $text
@@ -91,13 +94,18 @@ proc macro_level {} {
     set text [header]
     append text [wrap [concat .subckt bazot [macro_ports] CAL CAL_BUSY CAL_FAIL CODE_SHIFT CODE_LOAD CODE_SI CODE_SO \
         VPWR VSS]] \n
-    append text [wrap [concat xtrim CLK RESET_N CAL CODE_SHIFT CODE_LOAD CODE_SI READY accept [range DOUT 16] \
+    append text [wrap [concat xtrim CLK RESET_N CAL CODE_SHIFT CODE_LOAD CODE_SI READY accept [range cal_dout 16] \
         CAL_BUSY cal_fire CAL_FAIL half CODE_SO [range code 64] VPWR VSS bazot_trim]] \n
-    append text [wrap [concat xcore [macro_ports] accept CAL_BUSY cal_fire [range code 64] half VPWR VSS core]] \n
+    append text [wrap [concat xcore [macro_ports] accept CAL_BUSY cal_fire [range cal_dout 16] [range code 64] half \
+        VPWR VSS core]] \n
     append text "\n* WIRE LOAD\n"
     append text "* The controller sits beside the slices' far edge, about 30 um of metal 2 from the code buffers.\n"
     foreach line [concat [range code 64] half cal_fire CAL_BUSY accept] {
         append text "cwire_[string tolower $line] $line VSS {6e-15*cvpp_cor}\n"
+    }
+    append text "* Gated DOUT branch from the output latches to the controller, about 640 um and 110 fF in all, estimated.\n"
+    foreach line [range cal_dout 16] {
+        append text "cwire_$line $line VSS {6.9e-15*cvpp_cor}\n"
     }
     append text ".ends bazot\n\n"
 
@@ -106,7 +114,8 @@ proc macro_level {} {
     set code {}
     for {set column 0} {$column < 16} {incr column} { lappend code tie_low tie_low tie_low tie_high }
     append text [wrap [concat .subckt bazot_fixed [macro_ports] VPWR VSS]] \n
-    append text [wrap [concat xcore [macro_ports] accept tie_low tie_low $code tie_low VPWR VSS core]] \n
+    append text [wrap [concat xcore [macro_ports] accept tie_low tie_low [range cal_dout 16] $code tie_low VPWR VSS \
+        core]] \n
     append text "xtie VSS VSS VPWR VPWR tie_high tie_low sky130_fd_sc_hd__conb_1\n"
     append text ".ends bazot_fixed\n"
     return $text

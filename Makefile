@@ -7,6 +7,7 @@ LEVELS := spice/array.spice spice/core.spice spice/macro.spice spice/bitarray.sp
 DECKS := march access wake leakage power sleepcut firing search
 CONFIG := signoff/bazot.toml
 CORNER ?= tt
+MERGED := build/extracted/colslice_merged.spice
 
 # JOBS
 # A whole-macro run holds about 4.2 GB, and the leakage and power runs hold about 8.3 GB each with the trim
@@ -26,7 +27,7 @@ CONFIGS := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.t
 .PHONY: all netlist $(CONFIGS:%=signoff-%) schematics generated check-generated layout layout-png datasheet-plots flow flow-check test tcltest signoff wake-phases sleepcut-corners trim-corners crossings search-transistors noise clean
 .DELETE_ON_ERROR:
 
-all: netlist layout
+all: netlist layout $(MERGED)
 	signoff sim $(CONFIG) march --corner $(CORNER) --out build/signoff/make-march
 	signoff sim $(CONFIG) access --corner $(CORNER) --out build/signoff/make-access
 
@@ -88,6 +89,13 @@ layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/array.tcl
 	for gds in $(LAYOUTS:%=build/layout/%.gds); do test -s $$gds || exit 1; done
 
+# MERGED SLICE
+# The macro testbenches simulate the slice with the parallel fingers of its devices merged, which halves its
+# kit instances. The merge starts from signoff's own extraction of the slice.
+$(MERGED): layout build/netlist/colslice.spice scripts/merge_fingers.tcl
+	signoff extract signoff/colslice.toml colslice
+	tclsh scripts/merge_fingers.tcl build/extracted/colslice.spice $@
+
 # The corner of the array on the slice tile: the two lowest rows of columns 0 and 1 over the slice's precharge.
 layout-png: layout
 	$(PYTHON_EXE) scripts/slice_png.py build/layout/colslice.gds doc/colslice.png
@@ -141,27 +149,27 @@ signoff: $(CONFIGS:%=signoff-%)
 $(CONFIGS:%=signoff-%): signoff-%: netlist layout
 	signoff run -j $(if $(filter bazot,$*),$(JOBS),$(SLICE_JOBS)) signoff/$*.toml
 
-signoff-bazot: build/flow/bazot_trim.spice
+signoff-bazot: build/flow/bazot_trim.spice $(MERGED)
 
 # LONGER RUNS, NOT IN CI
 # Wake with the ignored clock edge at several leads before READY; a negative lead puts the edge after READY.
-wake-phases: netlist
+wake-phases: netlist $(MERGED)
 	signoff sim $(CONFIG) wake -j $(JOBS) --corner $(CORNER) --at edge_lead=-2n,-0.5n,-0.1n,0.1n,0.5n,2n,5n \
 	    --out build/signoff/make-wake-phases
 
 # Power-down during a cycle at every locked corner; CI runs it at ss_hot.
-sleepcut-corners: netlist
+sleepcut-corners: netlist $(MERGED)
 	signoff sim $(CONFIG) sleepcut -j $(JOBS) --corner tt,ss_hot,ff_hot,fs_hot,sf_cold --out build/signoff/make-sleepcut
 
 # The trim search with its 30 mismatch samples at every locked corner; CI runs ff_hot, where the step is largest.
-trim-corners: netlist
+trim-corners: netlist $(MERGED)
 	signoff sim $(CONFIG) trim -j $(JOBS) --samples 30 --corner tt,ss_hot,ff_hot,fs_hot,sf_cold --out build/signoff/make-trim-corners
 
 # The shortest slice and macro benches at the crossings that the ranges allow beyond the locked corners,
 # and wake at ss and -40 C, where the hvt headers are weakest. The corners with passives opposite the
 # transistors are in benches/crossings.toml, outside signoff/ so that CI does not run them. Every run is
 # made even when an earlier one misses a row, so that all of them are on record.
-crossings: netlist
+crossings: netlist $(MERGED)
 	-signoff sim $(CONFIG) decision access -j 3 --corner ss_hot,fs_hot --at temp=-40 --out build/signoff/make-crossings-cold
 	-signoff sim $(CONFIG) decision access -j 3 --corner ff_hot --at vdd=1.62 --out build/signoff/make-crossings-low
 	-signoff sim benches/crossings.toml decision access -j 2 --corner ss_hot_rc_low,ff_hot_rc_high \
@@ -170,11 +178,11 @@ crossings: netlist
 
 # The trim search on transistors: the whole macro with the controller's gate netlist, at tt with two mismatch
 # samples, through column 0's four bits and end check. It takes longer than CI can spare.
-search-transistors: netlist build/flow/bazot_trim.spice
+search-transistors: netlist $(MERGED) build/flow/bazot_trim.spice
 	signoff sim benches/search.toml search -j 2 --corner tt --out build/signoff/make-search
 
 # The sense amplifier's input-referred noise, an estimate from .noise at the latch's balanced point at tt.
-noise: netlist layout
+noise: netlist layout $(MERGED)
 	signoff sim benches/noise.toml noise --corner tt --out build/signoff/make-noise
 
 clean:

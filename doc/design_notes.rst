@@ -44,6 +44,140 @@ Simulation set-up
   about 3.9 GB, because each instance gets its own copy of the binned model.
   Six runs side by side with other work exhausted 24 GB. ``make signoff`` runs
   signoff with five jobs.
+- **The slice's fingers were over a third of a macro run's devices.** Magic
+  writes each finger of a multi-finger device as an instance of its own, and
+  every instance of the kit's transistor subcircuit costs about 0.75 MB in
+  ngspice. The extracted slice had 132 instances for the 56 devices of its
+  schematic. The access testbench, whose bitline load probe is a seventeenth
+  column, held 2,244 of them among its 6,078 kit instances. The macro
+  testbenches now simulate ``build/extracted/colslice_merged.spice``, which
+  ``scripts/merge_fingers.tcl`` writes from signoff's own extraction of the
+  slice and which signoff/bazot.toml gives as the slice's ``extracted``
+  netlist. signoff/colslice.toml still judges Magic's netlist. The merged
+  slice has 66 instances, which takes the access testbench to 4,956 kit
+  instances and its peak memory from 4.38 to 3.49 GB.
+
+Fingers of one model with the same gate, bulk, w and l, whose drain and source
+are the same two nets in either order, become one instance with ``m=n`` and
+``mult=n`` for n fingers. Net names are kept, and capacitors and all other
+lines are copied unchanged.
+
+- ``m`` multiplies the current, the capacitances and the junctions of the
+  device inside the kit's subcircuit. In ngspice 45 an ``m=3`` instance of
+  nfet_01v8, pfet_01v8 and pfet_01v8_hvt drew exactly three times the drain
+  current and junction capacitance of ``m=1``. Its copies share one mismatch
+  draw, however, with the sigma of a single finger.
+- The kit's subcircuits use ``mult`` for nothing but their threshold
+  mismatch, which they divide by sqrt(l w mult). With both, the one draw has
+  the sigma of the mean of n independent fingers. For 300 instances of a
+  0.42/0.15 nfet_01v8 at tt_mm the threshold shift had a sigma of 52.8 mV with
+  ``m=1``, 56.0 mV with ``m=3`` alone and 30.0 mV with ``m=3 mult=3``.
+- ad, as, pd and ps are the fingers' means, taken after a finger that faces
+  the other way is turned, so m times each is the junction on each net.
+- BSIM4 subtracts the gate edge from each finger's perimeter and sets a
+  negative rest to zero. Magic gives a diffusion strip that several fingers
+  share to one of them, and zero area and perimeter to the others, so a plain
+  mean would have taken 2.9 um of sidewall off CT3 and CB3 and 2.0 um off
+  TAIL. A finger with a side shorter than w is therefore merged only with
+  fingers that have the same short side. That leaves 66 instances instead of
+  58, and every net keeps its sidewall.
+
+The script stops with an error on a netlist without a subcircuit, a device
+line it can't read, a model whose use of ``mult`` was not checked, or fingers
+that disagree on a size. tests/merge.test also simulates merged and unmerged
+fingers side by side, whose currents and admittance at 100 MHz agree within a
+millionth.
+
+Every figure that we compared came out the same, apart from the mismatch
+samples, which draw differently. Before is commit 6bbc5dd, after is the same
+commit with the merged slice, each run as ``/usr/bin/time -f "%e s %M KB"
+signoff sim signoff/bazot.toml BENCH -j 1 --corner C --out
+build/signoff/NAME``, with ``--samples 4`` or ``--samples 30`` for trim. The
+sigma of the untrimmed offset differed by a quarter over 30 samples, so we
+ran 100 (``-j 2 --samples 100``), where it agrees within 2 %.
+
+.. list-table:: Figures before and after the merge
+   :header-rows: 1
+
+   * - Bench and corner
+     - Figure
+     - Before
+     - After
+   * - access, tt
+     - access_ns, split_mv, read_bitline_pct, bl_cap_ff
+     - 1.648504, 321.726, 20.286, 21.515
+     - 1.648532, 321.750, 20.297, 21.514
+   * - trimcurve, tt
+     - offset per code, reach down and up, step_max_mv, offset_mid_mv
+     - -53.271 to 53.174, 53.174 and 53.271, 7.129, -0.049
+     - the same at every code
+   * - trimcurve, fs_hot
+     - offset per code, reach down and up, step_max_mv, offset_mid_mv
+     - -42.139 to 42.041, 42.041 and 42.139, 5.664, 0.000
+     - the same at every code
+   * - decision, tt
+     - decision_ns, split_mv, bitline_least_mv
+     - 0.45117, 52.488, 1593.6
+     - the same
+   * - decision, sf_cold
+     - decision_ns, split_mv, bitline_least_mv
+     - 0.52633, 51.17, 1225.7
+     - the same
+   * - trim, tt, samples 1 to 4
+     - offset_untrimmed_mv
+     - 2.930, 2.930, 13.477, -8.398
+     - 2.930, -11.523, 2.539, -3.711
+   * - trim, tt, samples 1 to 4
+     - offset_trimmed_mv
+     - 2.930, 2.930, -0.586, -1.367
+     - 2.930, 2.539, 2.539, 3.320
+   * - trim, tt, 30 samples
+     - offset_untrimmed_mv, sigma and range
+     - 8.59, -12.305 to 18.945
+     - 6.62, -11.914 to 16.992
+   * - trim, tt, 30 samples
+     - offset_trimmed_mv, range
+     - -3.320 to 2.930
+     - -3.320 to 3.320
+   * - trim, tt, 100 samples
+     - offset_untrimmed_mv, sigma and range
+     - 7.69, -16.211 to 18.945
+     - 7.79, -16.992 to 21.680
+   * - trim, tt, 100 samples
+     - offset_trimmed_mv, range
+     - -3.320 to 3.320
+     - -3.320 to 3.320
+
+.. list-table:: Wall time and peak memory of the same runs (shared 8-core machine, other work running)
+   :header-rows: 1
+
+   * - Run
+     - Before
+     - After
+   * - access, tt
+     - 145 s, 4.38 GB
+     - 126 s, 3.49 GB
+   * - trimcurve, tt
+     - 169 s, 151 MB
+     - 100 s, 110 MB
+   * - trimcurve, fs_hot
+     - 163 s, 151 MB
+     - 103 s, 110 MB
+   * - decision, tt
+     - 11.1 s, 228 MB
+     - 9.6 s, 176 MB
+   * - decision, sf_cold
+     - 8.6 s, 228 MB
+     - 7.1 s, 176 MB
+   * - trim, tt, 4 samples
+     - 91 s, 151 MB
+     - 49 s, 110 MB
+   * - trim, tt, 30 samples
+     - 597 s, 151 MB
+     - 467 s, 110 MB
+   * - trim, tt, 100 samples, two jobs
+     - 1139 s, 151 MB
+     - 741 s, 111 MB
 
 Column slice
 ------------

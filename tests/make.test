@@ -60,4 +60,16 @@ test make-1.3 {the signoff target runs every configuration once with a job count
     list [llength $configs] [lsort -unique $runs]
 } -match regexp -result {^[1-9]\d* 1$}
 
+test make-1.4 {the default target and the macro's signoff run merge the slice before they simulate it} -body {
+    set order {}
+    foreach {target pattern} {all "signoff sim *" signoff "signoff run * signoff/bazot.toml"} {
+        set commands [dry_run $target]
+        set merge [first_line $commands "tclsh scripts/merge_fingers.tcl build/extracted/colslice.spice *"]
+        set extract [first_line $commands "signoff extract signoff/colslice.toml colslice"]
+        set simulation [first_line $commands $pattern]
+        lappend order [expr {$extract >= 0 && $extract < $merge && $merge < $simulation}]
+    }
+    return $order
+} -result {1 1}
+
 cleanupTests

@@ -76,7 +76,10 @@ and SLB are routed as mirror images and carry 9.48 fF of wiring each, within 0.0
 
 ![Column slice layout](doc/colslice.png)
 
-Every macro testbench simulates the slice as Magic extracts it (capacitance only) in all sixteen columns.
+Every macro testbench simulates the slice as Magic extracts it (capacitance only) in all sixteen columns, with
+the parallel fingers of each device merged into one instance by `scripts/merge_fingers.tcl`. That takes the
+slice from 132 to 66 kit instances, with the same currents, junctions, wiring and mismatch statistics, and the
+access testbench at tt from 4.4 to 3.5 GB (`signoff sim` runs in doc/design_notes.rst, Simulation set-up).
 
 ## Bit cell and array
 

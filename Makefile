@@ -10,15 +10,15 @@ CORNER ?= tt
 MERGED := build/extracted/colslice_merged.spice
 
 # JOBS
-# A whole-macro run holds about 4.2 GB, and the leakage and power runs hold about 8.3 GB each with the trim
+# A whole-macro run holds about 3.5 GB, and the leakage and power runs hold about 7.4 GB each with the trim
 # controller's gate netlist. Both of those can run at once, so the macro gets two jobs for them and one more
-# for each further 4.5 GB, never more than the cores. Slice and bit cell runs hold under 0.2 GB, so the
+# for each further 3.7 GB, never more than the cores. Slice and bit cell runs hold under 0.2 GB, so the
 # other configurations share the cores that the macro leaves.
 MEMORY_GB := $(shell awk '/^MemTotal/ {print $$2 / 1048576}' /proc/meminfo)
 CORES := $(shell nproc)
 ifndef JOBS
 JOBS := $(shell awk -v memory=$(MEMORY_GB) -v cores=$(CORES) 'BEGIN { \
-    jobs = 2 + int((memory - 2 * 8.5) / 4.5); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }')
+    jobs = 2 + int((memory - 2 * 7.6) / 3.7); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }')
 endif
 SLICE_JOBS := $(shell awk -v macro=$(JOBS) -v cores=$(CORES) 'BEGIN { \
     jobs = int((cores - macro) / 2); print (jobs < 1 ? 1 : jobs) }')

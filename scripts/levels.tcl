@@ -39,10 +39,11 @@ proc array_level {} {
             $code HALF Q$column QB$column VPWR VDDP VSS column]] \n
     }
     append text "\n* WIRE LOAD\n"
-    append text "* Lines across the sixteen columns, about 45 um of metal 1 or 2 each, estimated at 0.2 fF/um.\n"
-    append text "* Each estimate follows the PDK's capacitance corner through its metal capacitor factor cvpp_cor.\n"
+    append text "* The extracted slices carry these lines across the sixteen columns. The route from the control block to\n"
+    append text "* the tile's edge, about 25 um of metal 3 each, is estimated at 0.2 fF/um and follows the PDK's\n"
+    append text "* capacitance corner through its metal capacitor factor cvpp_cor.\n"
     foreach line {PRE_B ISO_B SAE WEN HALF} {
-        append text "cwire_[string tolower $line] $line VSS {9e-15*cvpp_cor}\n"
+        append text "cwire_[string tolower $line] $line VSS {5e-15*cvpp_cor}\n"
     }
     append text ".ends array\n"
     return $text

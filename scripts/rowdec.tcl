@@ -39,14 +39,14 @@ for {set row 0} {$row < 16} {incr row} {
     set a PA[expr {$row % 4}]
     set b PB[expr {$row / 4}]
     puts $out ""
-    puts $out "M pr${row}e pfet_01v8 WLB$row WLEN VDDP VDDP 0.84 0.15   # one pull-up restores WLB quickly when WLEN falls"
+    puts $out "M pr${row}e pfet_01v8 WLB$row WLEN VDDP VDDP 1.68 0.15   # one pull-up restores WLB quickly when WLEN falls"
     puts $out "M pr${row}a pfet_01v8 WLB$row $a VDDP VDDP 0.42 0.15"
     puts $out "M pr${row}b pfet_01v8 WLB$row $b VDDP VDDP 0.42 0.15"
     puts $out "M nr${row}e nfet_01v8 WLB$row WLEN X${row}a VSS 1.26 0.15   # three in series, each three times the minimum width"
     puts $out "M nr${row}a nfet_01v8 X${row}a $a X${row}b VSS 1.26 0.15"
     puts $out "M nr${row}b nfet_01v8 X${row}b $b VSS VSS 1.26 0.15"
     puts $out "M pw${row} pfet_01v8 WL$row WLB$row VDDP VDDP 3.0 0.15   # 32 access gates and 10 fF to 90 % in the budget at ss_hot"
-    puts $out "M nw${row} nfet_01v8 WL$row WLB$row VSS VSS 1.5 0.15   # drops the wordline as ISO_B rises"
+    puts $out "M nw${row} nfet_01v8 WL$row WLB$row VSS VSS 3.5 0.15   # drops the wordline and its 26 fF of extracted wire as ISO_B rises"
     puts $out "M nc${row} nfet_01v8 WL$row CLAMP VSS VSS 0.84 0.15   # gate from VDD, holds WL below 0.1 V while VDDP ramps"
 }
 close $out

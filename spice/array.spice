@@ -41,11 +41,12 @@ xcolumn15 BL15 BLB15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13
 + ISO_B SAE WEN DQ15 CODE60 CODE61 CODE62 CODE63 HALF Q15 QB15 VPWR VDDP VSS column
 
 * WIRE LOAD
-* Lines across the sixteen columns, about 45 um of metal 1 or 2 each, estimated at 0.2 fF/um.
-* Each estimate follows the PDK's capacitance corner through its metal capacitor factor cvpp_cor.
-cwire_pre_b PRE_B VSS {9e-15*cvpp_cor}
-cwire_iso_b ISO_B VSS {9e-15*cvpp_cor}
-cwire_sae SAE VSS {9e-15*cvpp_cor}
-cwire_wen WEN VSS {9e-15*cvpp_cor}
-cwire_half HALF VSS {9e-15*cvpp_cor}
+* The extracted slices carry these lines across the sixteen columns. The route from the control block to
+* the tile's edge, about 25 um of metal 3 each, is estimated at 0.2 fF/um and follows the PDK's
+* capacitance corner through its metal capacitor factor cvpp_cor.
+cwire_pre_b PRE_B VSS {5e-15*cvpp_cor}
+cwire_iso_b ISO_B VSS {5e-15*cvpp_cor}
+cwire_sae SAE VSS {5e-15*cvpp_cor}
+cwire_wen WEN VSS {5e-15*cvpp_cor}
+cwire_half HALF VSS {5e-15*cvpp_cor}
 .ends array

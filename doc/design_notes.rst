@@ -429,7 +429,9 @@ Trim controller
   1,210 cells and 6,865 transistors. Mapped for area with unbuffered ports
   (the macro's own wires drive them) it had 715 cells and 6,304 transistors,
   and it met setup and hold at both Liberty views. With the DOUT gates below
-  it has 731 cells and 6,377 transistors.
+  it had 731 cells and 6,377 transistors. Since the gates moved beside the
+  output latches it has 715 cells and 6,304 transistors again (flow run on
+  commit 2ee82f8).
 - Every transistor of the PDK's models holds about 0.6 MB in ngspice, so the
   leakage and power testbenches grew from 4 GB to 8 GB with the controller in
   the macro. A signoff run with four jobs put both of them beside two other
@@ -440,7 +442,228 @@ Trim controller
   and reached the column select's gates and its inner nodes. Fix: DOUT enters
   the controller through sixteen AND gates held closed while CAL_BUSY is low,
   which gave 0.996 mW. The rest of the rise is the clock gate and the control's
-  ACCEPT latch, both clocked in every cycle.
+  ACCEPT latch, both clocked in every cycle. The gates have since moved beside
+  the output latches (see Read energy).
+
+Read energy
+-----------
+
+The power testbench must stay at or below 0.95 mW at tt, 5 % under its row,
+because the layout will add wire. To see where the energy goes, a copy of the
+power testbench (not kept) has a 0 V source in the supply of each block, and
+inside the control block and the slice one in the supply of each group of
+devices. Its total agrees with the power testbench to within 0.01 uW. The
+table gives the split in uW on three commits: fecf539 with the DOUT gates at
+the controller's inputs, 2ee82f8 with the gates beside the output latches and
+the estimated wire in the levels, and 486a39a with the changes below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - fecf539
+     - 2ee82f8
+     - 486a39a
+   * - Column slices
+     - 503.8
+     - 510.0
+     - 480.7
+   * - Slices: latch node reset
+     - 290.6
+     - 295.2
+     - 265.9
+   * - Slices: latch pull-ups
+     - 83.7
+     - 84.2
+     - 83.6
+   * - Slices: bitline precharge
+     - 79.3
+     - 80.4
+     - 80.2
+   * - Slices: output inverters
+     - 50.0
+     - 50.0
+     - 50.8
+   * - Control
+     - 346.2
+     - 347.4
+     - 329.1
+   * - Control: PRE_B and its first stage
+     - 138.9
+     - 138.6
+     - 139.2
+   * - Control: ISO_B and its gates
+     - 50.3
+     - 50.0
+     - 50.8
+   * - Control: SAE and its gate
+     - 34.0
+     - 34.7
+     - 27.8
+   * - Control: cycle latch, trip and end chain
+     - 53.5
+     - 53.9
+     - 45.0
+   * - Control: input latches
+     - 34.4
+     - 34.8
+     - 34.7
+   * - Control: WLEN
+     - 20.6
+     - 20.9
+     - 20.8
+   * - Control: RWL
+     - 10.7
+     - 10.7
+     - 10.8
+   * - Control: WEN and its gate
+     - 3.8
+     - 3.8
+     - 0.0
+   * - Output latches with their loads
+     - 107.7
+     - 105.2
+     - 92.7
+   * - Row decoder
+     - 24.1
+     - 24.1
+     - 24.1
+   * - Replica column
+     - 8.8
+     - 11.0
+     - 11.0
+   * - Sequencer and trim controller
+     - 5.1
+     - 5.1
+     - 5.4
+   * - Total
+     - 995.8
+     - 1003.0
+     - 943.0
+
+What remains is set by the slice: the latch node that is discharged fully and
+reset in every read, the pull-ups that restore the other node after the
+common-mode dip at firing, the bitlines, and PRE_B, which carries 11 um of
+slice gates and 8.3 fF of slice wire in each column. The slice is unchanged,
+so its trim figures stand.
+
+- **The estimated wire took the read power to 1.003 mW.** DOUT's branch to
+  the trim controller (about 640 um, 110 fF over sixteen bits) would toggle in
+  every read with the gates at the controller's inputs. The sixteen AND gates
+  on CAL_BUSY moved into the output latch cell, so the branch stays low in
+  reads, and the controller's gate netlist lost them. The levels now carry
+  6.9 fF on each bit of the branch and 6 fF on the replica bitline, both
+  scaled with ``cvpp_cor``. The replica bitline then falls later, which cost
+  2 uW in the replica column and 6 uW in the slices.
+- **The latch reset met a tail that was still on.** At the end of a cycle
+  PRE_B fell two gates after RUN and SAE four gates after it, so for about
+  0.1 ns at tt the reset devices pulled the latch nodes up against the tail.
+  Of the 101 fC that each column's reset devices drew per read, 48 fC flowed
+  while SAE was still above 0.2 V. SAE now falls with DONE_B, two gates ahead
+  of PRE_B. On 2ee82f8 that change alone saved only 21 uW (0.982 mW),
+  because most of that charge was the discharged node's own reset.
+- **The write path switched in every read.** The trip passed the write delay
+  cell, the trip multiplexer, the TRIPW gate and WEN's delay cell in reads,
+  although reads stop WLEN from the replica bitline. The trip is now gated
+  with WR ahead of the delay cell, so TRIPW stays high in reads, and the
+  WLEN and WEN gates keep their function in writes and firings. This saved
+  about 14 uW.
+- **The SAE driver was sized for 250 fF.** SAE carries one tail of 1 um and
+  1.6 fF of wire in each slice, about 65 fF with the array wire. The driver
+  is 8/4 um now, on a NAND4 of drive 2, and the SAE group fell from 34.7 to
+  27.8 uW.
+- **The output latch drove DOUT with twice the drive it needs.** An inv_1
+  drives the flip-flop pin, 10 fF of route and the gate of the controller
+  branch, and saved 12.5 uW in the output latches.
+- **The planted fault patches no longer applied.** The logic fault patch's
+  hunk moved with the removed gates, and the sense enable fault patch named
+  the old gate. Both were taken again against the current files.
+
+The power testbench gives 0.943 mW at tt on commit 486a39a. The other
+whole-macro and column rows on that commit (``signoff sim``, one testbench at
+a time) are below. Access at ss_hot is 2.55 ns against 2.46 ns in the run of
+``.ci/run`` on commit 309e300. The decision testbench does not contain the
+control block and gives the same figures as in that run. The lowest bitline
+in a read stays out of reach.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_hot
+     - fs_hot
+     - sf_cold
+   * - Access, CLK to DOUT (ns)
+     - 1.668
+     - 2.554
+     - 1.274
+     - 2.156
+     - 2.261
+   * - Latch split at SAE (mV)
+     - 371
+     - 322
+     - 373
+     - 277
+     - 272
+   * - Lowest bitline in a read (% of supply)
+     - 16.9
+     - 31.2
+     - 22.0
+     - 42.9
+     - -3.6
+   * - Decision from a 50 mV split (ns)
+     - 0.452
+     - 0.694
+     - 0.359
+     - 0.609
+     - 0.523
+   * - Lowest bitline after SAE (mV)
+     - 1582
+     - 1488
+     - 1831
+     - 1540
+     - 1180
+   * - First correct read after wake (ns)
+     - 14.64
+     - 16.79
+     - 13.92
+     - 16.10
+     - 16.87
+   * - VDDP when wake starts (mV)
+     - 16
+     - 18
+     - 5
+     - 3
+     - 9
+   * - Wrong bits of trim firings
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - March, wrong bits
+     - 0
+     -
+     -
+     - 0
+     - 0
+   * - Model access time against transistors (%)
+     - -6.30
+     - -6.09
+     - -6.54
+     - -6.19
+     - -6.42
+
+Power-down leakage at ff_hot is 0.367 uA, power-down during a write and a read
+leaves no wrong bit at ss_hot, and the latch split at SAE in the model's block
+deck is 322 mV at ss_hot. The logic testbench fails none of its
+10 cases, the reset test leaves no unknown output, and the flow has no routing
+violation, 0.664 ns of setup slack and 0.189 ns of hold slack. Both planted
+faults that the changes touched are still caught: with the logic fault the
+logic testbench fails 5 of its 10 cases, and with the early sense enable the
+model's block deck gives a split of 47 mV at ss_hot.
 
 Runs outside CI
 ---------------

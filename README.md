@@ -51,11 +51,11 @@ CODE_SI. The clock passes the PDK's clock gate, which is enabled only for CAL, C
 reset release, so normal reads do not clock the code bits.
 
 `flow/` takes the controller through the PDK's stock OpenROAD flow on sky130hd, timed at the slow
-(ss, 1.60 V, 100 C) and fast (ff, 1.95 V, 100 C) Liberty views with a 5 % derate and a 6 ns clock: 731 cells
-(5,909 um2) on a die of 14,365 um2, routed in about 3 minutes. Yosys writes
+(ss, 1.60 V, 100 C) and fast (ff, 1.95 V, 100 C) Liberty views with a 5 % derate and a 6 ns clock: 715 cells
+(5,817 um2) on a die of 14,106 um2, routed in about 3 minutes. Yosys writes
 the routed netlist as SPICE, and that netlist is part of the macro (`bazot` in `spice/macro.spice`) in the
 leakage, power and search testbenches. The other whole-macro testbenches hold every code at 1000 with tie
-cells (`bazot_fixed`), because the controller's 6,377 transistors would double their size while its outputs
+cells (`bazot_fixed`), because the controller's 6,304 transistors would double their size while its outputs
 stay static.
 
 `rtl/bazot_model.sv` is the real-number model for chip simulation. It instantiates the controller's own RTL and
@@ -117,6 +117,12 @@ sixteen, and its extraction holds 129 fF of wiring. The model's access time is 1
 corner. The flow's slow view has 0.251 ns of setup and 0.296 ns of hold slack, the fast view 2.804 ns and
 0.149 ns. The read power was 0.989 mW before the controller was in the macro. Its clock gate, the control's
 ACCEPT latch and DOUT's gates at its inputs add the rest, and the design notes say what each step cost.
+
+The read power row is held at 0.95 mW, 5 % under its limit, for the wire that the layout adds. The DOUT gates
+that stay closed outside a search now sit beside the output latches, so DOUT's branch to the controller stays
+still in reads, and the levels carry estimated wire on that branch and on the replica bitline. With those
+loads and the control and output latch changes in the design notes (Read energy), the power testbench gives
+0.943 mW at tt (`signoff sim` on commit 486a39a).
 
 Project rows, set by the plan and its reviews:
 

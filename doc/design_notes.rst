@@ -652,6 +652,63 @@ schematic's, so each sample draws its mismatch differently, and the least of
   misses in 14 of 150 samples, down to 118.1 mV at ff_hot (the fault run of
   ``signoff run -j 2 signoff/bitcell.toml`` on commit 4c89f39).
 
+Extracted bit cell in the macro
+-------------------------------
+
+Every macro testbench now simulates the extracted bit cell in all 256 places,
+and the estimated bitline and wordline wire loads are gone from the levels.
+The access testbench measures the load on a bitline and on the replica
+bitline with a probe column beside the macro: a source steps the line 0.5 V
+down with every row off and the slice idle, and the charge it delivers gives
+the capacitance.
+
+.. list-table:: Bitline, replica bitline and wordline loads (access testbench at tt, ``signoff sim``, commits db5fe2b and fcf84bb)
+   :header-rows: 1
+
+   * - Line
+     - Estimated
+     - Extracted
+   * - BL wiring over sixteen cells
+     - 6 fF
+     - 9.36 fF (0.585 fF a cell)
+   * - BL, whole load
+     - 18.3 fF
+     - 21.5 fF
+   * - WL wiring over sixteen cells
+     - 9 fF
+     - 26.4 fF (1.65 fF a cell)
+   * - RBL wiring
+     - none
+     - 9.36 fF, the BL wiring of sixteen extracted cells
+   * - RBL, whole load
+     - 5.2 fF
+     - 14.6 fF
+
+RBL had no wire at all before, so its load was 0.28 of a bitline's. It now
+carries the wiring of sixteen extracted cells, without the PDK's capacitance
+corner factor, like the extracted cells themselves, and stays at 0.68 of a
+bitline at every corner (14.0 to 15.1 fF against 20.2 to 22.4 fF from
+sf_cold to ss_hot).
+
+- **The heavier wordline cost access time and read energy.** With the
+  extracted cells the access testbench at tt went from 1.611 to 1.649 ns, the
+  latch split at SAE from 387 to 322 mV and the lowest bitline from 14.4 to
+  20.3 % of the supply. At ss_hot access went from 2.46 to 2.52 ns and the
+  split from 319 to 296 mV. Read power at tt rose by about 15 uW, to
+  0.9585 mW with the read energy changes below, against the 0.95 mW target.
+  The wordline drivers were sized for 10 fF of wire. Their NMOS is now 3.5 um
+  (was 1.5 um) and the WLB pull-up that starts the wordline's fall 1.68 um
+  (was 0.84 um), so the wordline falls sooner after ``ISO_B`` and the bitline
+  swings less. The lowest bitline in a read is then 41.7 % of the supply at
+  tt and 50.8 % at ss_hot, read power 0.9418 mW, and access 1.70 ns at tt and
+  2.62 ns at ss_hot (``signoff sim`` of the power and access testbenches on
+  commit b6184d1 with the new drivers).
+- **The slice's control lines were counted twice.** The levels carried 9 fF
+  of estimated wire on PRE_B, ISO_B, SAE, WEN and HALF for their run across
+  the sixteen columns, which the extracted slices already hold (8.3, 1.9, 1.6,
+  1.9 and 2.6 fF a slice). The estimate now covers only the route from the
+  control block to the tile's edge, about 25 um of metal 3 (5 fF).
+
 Drawn schematics
 ----------------
 

@@ -702,7 +702,7 @@ sf_cold to ss_hot).
   swings less. The lowest bitline in a read is then 41.7 % of the supply at
   tt and 50.8 % at ss_hot, read power 0.9418 mW, and access 1.70 ns at tt and
   2.62 ns at ss_hot (``signoff sim`` of the power and access testbenches on
-  commit b6184d1 with the new drivers).
+  the circuit of commit 24515e7).
 - **The slice's control lines were counted twice.** The levels carried 9 fF
   of estimated wire on PRE_B, ISO_B, SAE, WEN and HALF for their run across
   the sixteen columns, which the extracted slices already hold (8.3, 1.9, 1.6,

@@ -1009,6 +1009,48 @@ Runs outside CI
 
 The runs below were made once, outside CI, with the make target named.
 
+- ``make trim-corners`` on commit b6184d1 (the merged extraction of the
+  slice, which has not changed since f2bbe83): all 150 samples decided, no
+  column set ``CAL_FAIL``, and every residual lies within the
+  specification's 5 mV.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Before the search (mV)
+       - Sigma before (mV)
+       - After the search (mV)
+     * - tt
+       - -11.9 to 17.0
+       - 6.62
+       - -3.32 to 3.32
+     * - ss_hot
+       - -11.9 to 15.8
+       - 6.48
+       - -2.54 to 2.93
+     * - ff_hot
+       - -11.1 to 16.6
+       - 6.34
+       - -4.10 to 4.10
+     * - fs_hot
+       - -11.9 to 15.4
+       - 6.24
+       - -2.54 to 2.93
+     * - sf_cold
+       - -11.9 to 16.6
+       - 6.60
+       - -2.93 to 3.32
+
+- ``make wake-phases`` at tt on commit 24515e7, with the control's ACCEPT
+  latch and the extracted bit cell: the first correct read came 9.75, 12.75,
+  14.25, 14.66 and 14.85 ns after ``SLEEP`` fell with the clock edge 5.05,
+  1.93, 0.65, 0.24 and 0.06 ns before ``READY``, and 5.22 and 6.75 ns with
+  the edge 0.39 and 1.84 ns after it. An edge just before ``READY`` is the
+  worst phase, as the wake testbench assumes. VDDP at wake stayed at or below
+  30 mV. The leads asked for were 5, 2, 0.5, 0.1, -0.1, -0.5 and -2 ns; the
+  -0.1 ns lead put the edge 0.06 ns ahead of ``READY``, because ``READY``
+  came later in the second run than in the first.
 - ``make trim-corners`` on the extracted slice of commit f2bbe83: all 150
   samples decided, no column set ``CAL_FAIL``, and every residual lies within
   the specification's 5 mV.

@@ -1051,6 +1051,49 @@ The runs below were made once, outside CI, with the make target named.
   30 mV. The leads asked for were 5, 2, 0.5, 0.1, -0.1, -0.5 and -2 ns; the
   -0.1 ns lead put the edge 0.06 ns ahead of ``READY``, because ``READY``
   came later in the second run than in the first.
+- ``make sleepcut-corners`` on commit 24515e7: no wrong bit at any of the five
+  corners after ``SLEEP`` rose during a write and during a read.
+- ``make crossings`` on commit 24515e7, with the passive corners of
+  ``benches/crossings.toml``. Every row was met except the lowest bitline in a
+  read, which is out of reach (30.0 to 51.4 % of the supply), and the stretch
+  decision at ss at -40 C and with low R and C.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Crossing
+       - Access (ns)
+       - Decision (ns)
+       - Latch split at SAE (mV)
+       - Lowest bitline after SAE (mV)
+     * - ss, 1.62 V, -40 C
+       - 2.75
+       - 0.657
+       - 201
+       - 1345
+     * - fs, 1.62 V, -40 C
+       - 2.18
+       - 0.566
+       - 176
+       - 1476
+     * - ff, 1.62 V, 105 C
+       - 1.77
+       - 0.467
+       - 188
+       - 1474
+     * - ss, 1.62 V, 105 C, low R and C
+       - 2.62
+       - 0.695
+       - 204
+       - 1489
+     * - ff, 1.98 V, 105 C, high R and C
+       - 1.29
+       - 0.357
+       - 203
+       - 1835
+
+  Wake at ss, 1.62 V and -40 C gave the first correct read 16.99 ns after
+  ``SLEEP`` fell, with READY after 4.15 ns and VDDP at 12 mV when wake began.
 - ``make trim-corners`` on the extracted slice of commit f2bbe83: all 150
   samples decided, no column set ``CAL_FAIL``, and every residual lies within
   the specification's 5 mV.

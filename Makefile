@@ -113,7 +113,9 @@ FLOW_WORK := build/flow
 FLOW_RESULTS := $(FLOW_WORK)/results/sky130hd/bazot_trim/base
 FLOW_SOURCES := rtl/bazot_trim.sv flow/config.mk flow/bazot_trim.sdc flow/padding.tcl
 FLOW_CORES ?= 2
-ORFS := $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath flow/config.mk) \
+# The stock flow's Makefile breaks when its steps run side by side, so it runs serially even when make test
+# builds it beside the other configurations' sign-off runs.
+ORFS := $(MAKE) -j 1 -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath flow/config.mk) \
     WORK_HOME=$(abspath $(FLOW_WORK)) NUM_CORES=$(FLOW_CORES)
 
 flow:

@@ -101,8 +101,8 @@ Pins
 Timing
 ------
 
-Every figure below is on transistors with the extracted slice in all sixteen columns, from the signoff run
-named under Results.
+Every figure below is on transistors with the extracted slice in all sixteen columns and the extracted bit cell
+in all 256 places, from the signoff run named under Results.
 
 .. list-table::
    :header-rows: 1
@@ -115,17 +115,17 @@ named under Results.
      - fs_hot
      - sf_cold
    * - CLK to DOUT, slowest bit and edge (ns)
-     - 1.61
-     - 2.46
-     - 1.25
-     - 2.11
+     - 1.70
+     - 2.62
+     - 1.29
+     - 2.23
      - 2.29
    * - SLEEP low to the first correct DOUT (ns)
-     - 14.6
-     - 16.7
-     - 14.0
-     - 16.0
-     - 16.8
+     - 14.7
+     - 16.9
+     - 13.9
+     - 16.2
+     - 17.0
 
 - The shortest cycle is 6 ns. The march testbench writes and reads both patterns at 6 ns at every corner, and
   at 5 ns it read wrong bits at sf_cold.
@@ -133,7 +133,7 @@ named under Results.
   testbench, and 5 ns in the others. Tighter setup and hold times have not been characterized.
 - CAL, CODE_SHIFT, CODE_LOAD and CODE_SI must be valid 4.0 ns before the rising edge and held 0.2 ns after it.
   These are the budgets that the trim controller's flow times at the slow and fast Liberty views with a 5 %
-  derate, where it meets setup with 0.251 ns and hold with 0.149 ns to spare.
+  derate, where it meets setup with 0.664 ns and hold with 0.189 ns to spare.
 - The wake figure includes one clock edge ignored just before READY rises, the worst phase of a 100 MHz clock.
 - While CAL_BUSY is high the clock may run at any period down to 6 ns.
 
@@ -215,10 +215,10 @@ the 5 mV offset limit after trim and the 3 mV half step that the search leaves.
 Results
 -------
 
-Every figure comes from the run of ``.ci/run`` in a fresh clone of commit 309e300 on 2026-12-26, which ran
-signoff on the macro and on the drawn slice. "Extracted" marks a transistor figure with the column slice as
-Magic extracts it in all sixteen columns and the other blocks as schematics with estimated wire loads, and
-"model" a figure of the real-number model.
+Every figure comes from the run of ``.ci/run`` in a fresh clone of commit 5e315c1 on 2026-12-26, which ran
+signoff on the macro, the drawn bit cell and the drawn slice. "Extracted" marks a transistor figure with the
+column slice and the bit cell as Magic extracts them, in all sixteen columns and all 256 places of the array,
+and the other blocks as schematics with estimated wire loads, and "model" a figure of the real-number model.
 
 .. list-table::
    :header-rows: 1
@@ -234,25 +234,25 @@ Magic extracts it in all sixteen columns and the other blocks as schematics with
      - From
    * - Read access (ns)
      - at most 4.0
-     - 1.61
-     - 2.46
-     - 1.25
-     - 2.11
+     - 1.70
+     - 2.62
+     - 1.29
+     - 2.23
      - 2.29
      - extracted
    * - Decision from a 50 mV split (ns)
      - at most 1.0
-     - 0.452
-     - 0.694
-     - 0.359
-     - 0.609
-     - 0.523
+     - 0.451
+     - 0.695
+     - 0.357
+     - 0.606
+     - 0.526
      - extracted
    * - Offset after trim, 30 samples (mV)
      - within 5.0
-     - -3.32 to 2.93
+     - -3.32 to 3.32
      -
-     - -3.71 to 4.10
+     - -4.10 to 4.10
      -
      -
      - extracted
@@ -274,23 +274,23 @@ Magic extracts it in all sixteen columns and the other blocks as schematics with
      - extracted
    * - First correct read after wake (ns)
      - at most 20
-     - 14.6
-     - 16.7
-     - 14.0
-     - 16.0
-     - 16.8
+     - 14.7
+     - 16.9
+     - 13.9
+     - 16.2
+     - 17.0
      - extracted
    * - Power-down leakage, 1.98 V (uA)
      - at most 5.0
      -
      -
-     - 0.370
+     - 0.337
      -
      -
      - extracted
    * - Read power at 100 MHz (mW)
      - at most 1.0
-     - 0.996
+     - 0.942
      -
      -
      -
@@ -298,16 +298,16 @@ Magic extracts it in all sixteen columns and the other blocks as schematics with
      - extracted
    * - Model access against transistors (%)
      - within 10
-     - -2.81
-     - -3.88
-     - -6.17
-     - -6.10
-     - -7.01
+     - -4.84
+     - -5.56
+     - -3.36
+     - -5.35
+     - -5.45
      - model
 
 Leakage and read power include the trim controller's gate netlist. The largest trim step misses its limit at
-three corners, because the gain of a load-imbalance trim follows the supply; the four attempts to narrow it
-are recorded in the design notes. The search still leaves every one of 30 mismatch samples within 5 mV at tt
+three corners, because the gain of a load-imbalance trim follows the supply. The row is out of reach after
+four recorded attempts (the records Trim step, attempt 2 to 5). The search still leaves every one of 30 mismatch samples within 5 mV at tt
 and at ff_hot, where the step is largest.
 
 Plots

@@ -686,9 +686,9 @@ the capacitance.
 
 RBL had no wire at all before, so its load was 0.28 of a bitline's. It now
 carries the wiring of sixteen extracted cells, without the PDK's capacitance
-corner factor, like the extracted cells themselves, and stays at 0.68 of a
-bitline at every corner (14.0 to 15.1 fF against 20.2 to 22.4 fF from
-sf_cold to ss_hot).
+corner factor, like the extracted cells themselves, and stays at 0.68 to 0.70 of a
+bitline at every corner (14.0 to 15.4 fF against 19.8 to 22.5 fF from
+sf_cold to fs_hot in the run of ``.ci/run`` on commit 5e315c1).
 
 - **The heavier wordline cost access time and read energy.** With the
   extracted cells the access testbench at tt went from 1.611 to 1.649 ns, the

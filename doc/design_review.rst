@@ -417,7 +417,8 @@ plan once more.
        layout adds wire that the levels did not carry.
      - serious
      - Estimated loads for the DOUT branch and RBL, the DOUT gates beside
-       the output latches, and a lower read energy.
+       the output latches, and a lower read energy: 0.942 mW with the
+       extracted bit cell in the run of ``.ci/run`` on commit 5e315c1.
      - power testbench at tt
    * - 3
      - CI took 62 minutes on 8 cores in a clean clone, twice its aim, with
@@ -425,8 +426,11 @@ plan once more.
        come near the 120-minute limit.
      - serious
      - The bit cell rows moved to their own configuration, the slice and bit
-       cell configurations run beside the macro's, and the macro's job count
-       follows the memory and the cores.
+       cell configurations run beside the macro's, the macro's job count
+       follows the memory and the cores, and the slice's parallel fingers
+       are merged in the macro testbenches, which cut a macro run from 4.4 to
+       3.5 GB and allowed four jobs. CI took 40.6 min on commit 5e315c1. The
+       plan's 30 minutes stays open.
      - CI wall time and the time and peak memory of each testbench in the
        README
    * - 4
@@ -435,7 +439,7 @@ plan once more.
        ran it.
      - serious
      - The default target depends on the layout.
-     - ``tests/make.test`` (a dry run of the default target from a clean
+     - ``tests/make.test`` (a dry run of the default target as from a clean
        tree draws every configured layout before its first testbench)
    * - 5
      - A waveform file was committed at the project's root. The model bench
@@ -443,7 +447,8 @@ plan once more.
      - minor
      - The file is removed, the model bench runs ngspice in its run folder,
        and run output at the root is ignored.
-     - ``git status`` after a run of the model bench
+     - ``git status`` of the clone after the run of ``.ci/run`` on commit
+       5e315c1 showed no new file
    * - 6
      - ``make wake-phases``, ``sleepcut-corners``, ``crossings`` and
        ``trim-corners`` were not run again after the control gained the

@@ -79,7 +79,7 @@ and SLB are routed as mirror images and carry 9.48 fF of wiring each, within 0.0
 Every macro testbench simulates the slice as Magic extracts it (capacitance only) in all sixteen columns, with
 the parallel fingers of each device merged into one instance by `scripts/merge_fingers.tcl`. That takes the
 slice from 132 to 66 kit instances, with the same currents, junctions, wiring and mismatch statistics, and the
-access testbench at tt from 4.4 to 3.5 GB (`signoff sim` runs in doc/design_notes.rst, Simulation set-up).
+access testbench at tt from 4.4 to 3.5 GB (the `signoff sim` runs in the design notes, Simulation set-up).
 
 ## Bit cell and array
 
@@ -90,7 +90,7 @@ with a metal 3 strap, and the VSS straps of the slice continue on metal 2 at the
 `layout/array.tcl` places the 16 x 16 array (80 um x 41.14 um) and sets it on the slice tile as `columns`, with
 the bottom row's VSS side towards the slice and its VDD n-well 2.07 um from the slice's VDDP well.
 signoff/bitcell.toml checks the cell, the array and `columns` for DRC and LVS and runs the bit cell rows on the
-extracted cell. The macro testbenches still use the cell's schematic.
+extracted cell. Every macro testbench simulates the extracted cell in all 256 places of the array.
 
 ![Bit cell layout](doc/bitcell.png)
 
@@ -101,94 +101,105 @@ extracted cell. The macro testbenches still use the cell's schematic.
 Corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 105 C, high R and C), ff_hot (1.98 V, 105 C, low R and C),
 fs_hot (slow NMOS, fast PMOS, 1.62 V, 105 C) and sf_cold (fast NMOS, slow PMOS, 1.62 V, -40 C).
 
-Every figure in these tables comes from one run of `.ci/run` in a fresh clone of commit 309e300 (2026-12-26,
-62.5 min on 8 cores), which ran `signoff run -j 3` on signoff/bazot.toml and signoff/colslice.toml. Circuit
-figures are on transistors in ngspice 45. "Extracted" means that the column slice is simulated as Magic extracts
-it from the layout, in all sixteen columns, while the array, decoder, control, sequencer, headers and output
-latches are their schematics with estimated wire loads. Leakage and read power include the trim controller's
-gate netlist from the OpenROAD flow. "Model" marks a figure of the real-number model, and "RTL" and "flow" the
-trim controller's own checks. Unmet figures are in bold and stand in `signoff/pending`.
+Every figure in these tables comes from one run of `.ci/run` in a fresh clone of commit 5e315c1 (2026-12-26,
+40.6 min on 8 cores), which ran `signoff run` on signoff/bazot.toml (four jobs), signoff/bitcell.toml and
+signoff/colslice.toml (two jobs each). Circuit figures are on transistors in ngspice 45. "Extracted" means that
+the column slice and the bit cell are simulated as Magic extracts them from the layout, in all sixteen columns
+and all 256 places of the array, while the replica column, decoder, control, sequencer, headers and output
+latches are their schematics with estimated wire loads (signoff prints these as "on the schematic"). Leakage and
+read power include the trim controller's gate netlist from the OpenROAD flow. "Model" marks a figure of the
+real-number model, and "RTL" and "flow" the trim controller's own checks. Unmet figures are in bold and stand in
+`signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ff_hot | fs_hot | sf_cold | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| Read access, CLK to DOUT (ns) | at most 4.0 | 1.61 | 2.46 | 1.25 | 2.11 | 2.29 | extracted | met |
-| Decision in the column, 50 mV split (ns) | at most 1.0 (stretch 0.5) | 0.452 | 0.694 | 0.359 | 0.609 | 0.523 | extracted | met, stretch missed |
+| Read access, CLK to DOUT (ns) | at most 4.0 | 1.70 | 2.62 | 1.29 | 2.23 | 2.29 | extracted | met |
+| Decision in the column, 50 mV split (ns) | at most 1.0 (stretch 0.5) | 0.451 | 0.695 | 0.357 | 0.606 | 0.526 | extracted | met, stretch missed |
 | Decision of the slice alone, 50 mV split (ns) | at most 1.0 | 0.483 | 0.742 | 0.379 | 0.644 | 0.574 | extracted | met |
-| Offset after trim, 30 mismatch samples (mV) | within ±5.0 | -3.32 to 2.93 | | | | | extracted | met |
-| Offset before trim, 30 mismatch samples (mV) | reported | -12.3 to 18.9 | | | | | extracted | reported |
+| Offset after trim, 30 mismatch samples (mV) | within ±5.0 | -3.32 to 3.32 | | | | | extracted | met |
+| Offset before trim, 30 mismatch samples (mV) | reported | -11.9 to 17.0 | | | | | extracted | reported |
 | Trim reach, down and up (mV) | at least 40 | 53.2, 53.3 | 44.5, 44.5 | 60.1, 60.2 | 42.0, 42.1 | 49.2, 49.2 | extracted | met |
 | Trim step, largest (mV) | at most 6.0 | **7.13** | 5.96 | **8.11** | 5.66 | **6.64** | extracted | out of reach after four attempts |
-| First correct read after wake (ns) | at most 20 | 14.6 | 16.7 | 14.0 | 16.0 | 16.8 | extracted | met |
-| Power-down leakage, 1.98 V, 105 C (uA) | at most 5.0 | | | 0.370 | | | extracted, with controller | met |
-| Read power, 100 MHz, all outputs toggling (mW) | at most 1.0 | 0.996 | | | | | extracted, with controller | met |
-| Model access time against transistors (%) | within ±10 | -2.81 | -3.88 | -6.17 | -6.10 | -7.01 | model | met |
+| First correct read after wake (ns) | at most 20 | 14.7 | 16.9 | 13.9 | 16.2 | 17.0 | extracted | met |
+| Power-down leakage, 1.98 V, 105 C (uA) | at most 5.0 | | | 0.337 | | | extracted, with controller | met |
+| Read power, 100 MHz, all outputs toggling (mW) | at most 1.0 | 0.942 | | | | | extracted, with controller | met |
+| Model access time against transistors (%) | within ±10 | -4.84 | -5.56 | -3.36 | -5.35 | -5.45 | model | met |
 | March, wrong bits | 0 | 0 | 0 | 0 | 0 | 0 | extracted | met |
 | Logic testbench, failed cases of 10 | 0 | 0 | | | | | RTL with the model | met |
 | Reset test, unknown outputs | 0 | 0 | | | | | RTL | met |
 | Routing violations | 0 | 0 | | | | | flow | met |
-| Setup slack, slow and fast views, 5 % derate (ns) | at least 0 | 0.251 | | | | | flow | met |
-| Hold slack, slow and fast views, 5 % derate (ns) | at least 0 | 0.149 | | | | | flow | met |
+| Setup slack, slow and fast views, 5 % derate (ns) | at least 0 | 0.664 | | | | | flow | met |
+| Hold slack, slow and fast views, 5 % derate (ns) | at least 0 | 0.189 | | | | | flow | met |
 
 The drawn slice passes DRC (the PDK's KLayout deck and Magic's full rules) and LVS alone and in its tile of
-sixteen, and its extraction holds 129 fF of wiring. The model's access time is 1.17 to 2.36 ns against 1.25 to
-2.46 ns on transistors, and its decisions at codes 0, 8 and 15 at zero split agree with the slice's at every
-corner. The flow's slow view has 0.251 ns of setup and 0.296 ns of hold slack, the fast view 2.804 ns and
-0.149 ns. The read power was 0.989 mW before the controller was in the macro. Its clock gate, the control's
-ACCEPT latch and DOUT's gates at its inputs add the rest, and the design notes say what each step cost.
+sixteen, and its extraction holds 129 fF of wiring. The bit cell, the array and the array on the slice tile pass
+the same DRC and LVS, and the extracted cell holds 5.9 fF of wiring. The model's access time is 1.25 to 2.47 ns
+against 1.29 to 2.62 ns on transistors. The flow's slow view has 0.664 ns of setup and 0.358 ns of hold slack,
+the fast view 2.970 ns and 0.189 ns.
 
 The read power row is held at 0.95 mW, 5 % under its limit, for the wire that the layout adds. The DOUT gates
-that stay closed outside a search now sit beside the output latches, so DOUT's branch to the controller stays
-still in reads, and the levels carry estimated wire on that branch and on the replica bitline. With those
-loads and the control and output latch changes in the design notes (Read energy), the power testbench gives
-0.943 mW at tt (`signoff sim` on commit 486a39a).
+that stay closed outside a search sit beside the output latches, so DOUT's branch to the controller stays still
+in reads, and the levels carry estimated wire on that branch and on the routes that are not drawn yet. The
+design notes (Read energy, and Extracted bit cell in the macro) give what each change cost or saved, from
+0.996 mW in the run on commit 309e300 to 0.942 mW.
 
 Project rows, set by the plan and its reviews:
 
 | Row | Limit | tt | ss_hot | ff_hot | fs_hot | sf_cold | Status |
 |---|---|---|---|---|---|---|---|
-| Offset after trim at ff_hot, 30 samples (mV) | within ±5.0 | | | -3.71 to 4.10 | | | met |
+| Offset after trim at ff_hot, 30 samples (mV) | within ±5.0 | | | -4.10 to 4.10 | | | met |
 | Offset at mid trim, between 0111 and 1000 (mV) | within ±0.6 | -0.05 | 0.00 | -0.05 | 0.00 | 0.00 | met |
-| Bit cell read margin, least of 30 samples (mV) | at least 150 | | | | | 244 (least) | met |
-| Bit cell write trip, least of 30 samples (mV) | at least 200 | | | | 368 (least) | | met |
-| Latch split at sense enable (mV) | at least 100 at ss_hot, fs_hot | | 319 | | 284 | | met |
-| Latch split at sense enable in the model's block deck (mV) | at least 100 at ss_hot, fs_hot | | 320 | | 284 | | met |
-| Lowest bitline after sense enable (mV) | at least 900 | 1582 | 1488 | 1831 | 1540 | 1180 | met |
-| Lowest bitline in a read (% of supply) | at least 50 | **14.4** | **33.4** | **21.8** | **43.4** | **-3.5** | out of reach after three attempts |
-| VDDP when wake starts (mV) | at most 100 | 16 | 18 | 5 | 3 | 9 | met |
+| Bit cell read margin, least of 30 samples (mV) | at least 150 | 342 | 316 | 301 | 349 | 259 | met |
+| Bit cell write trip, least of 30 samples (mV) | at least 200 | 555 | 411 | 704 | 315 | 591 | met |
+| Latch split at sense enable (mV) | 100 to 400 at ss_hot, fs_hot | (207) | 204 | (202) | 154 | (221) | met |
+| Latch split at sense enable in the model's block deck (mV) | at least 100 at ss_hot, fs_hot | | 202 | | 152 | | met |
+| Lowest bitline after sense enable (mV) | at least 900 | 1594 | 1489 | 1835 | 1533 | 1226 | met |
+| Lowest bitline in a read (% of supply) | at least 50 | **41.7** | 50.8 | **48.5** | 60.6 | **1.7** | out of reach after three attempts |
+| VDDP when wake starts (mV) | at most 100 | 17 | 18 | 5 | 3 | 9 | met |
 | Wrong bits after power-down during a write and a read | 0 | | 0 | | | | met |
 | Wrong bits of trim firings with the wordlines off | 0 | 0 | 0 | 0 | 0 | 0 | met |
 
-The planted faults were all caught in that run: the bit cell with narrow pull-downs by the read margin row,
-the sense enable taken one inverter early in the control by the model's split row, HALF left high in the
-trim controller's end check by the logic testbench, the layout with a via left out of a trim unit's code line
-by LVS, and the two slips in the slice's schematic (the isolation gates on VSS and a long tail) by LVS against
-the drawn slice.
+The bit cell rows come from signoff/bitcell.toml, the others from signoff/bazot.toml. Splits in parentheses are
+printed by the access testbench at corners where the row does not apply. The access testbench also prints the
+load of a bitline and of the replica bitline, measured on a probe column beside the macro: 21.5, 22.4, 21.0,
+22.5 and 19.8 fF on BL and 14.6, 15.1, 14.1, 15.4 and 14.0 fF on RBL at tt, ss_hot, ff_hot, fs_hot and sf_cold.
 
-Outside CI, on the same netlists:
+The planted faults were all caught in that run: the bit cell drawn and captured with narrow pull-downs by the
+read margin row, the sense enable taken one inverter early in the control by the model's split row, HALF left
+high in the trim controller's end check by the logic testbench, the layout with a via left out of a trim unit's
+code line by LVS, and the two slips in the slice's schematic (the isolation gates on VSS and a long tail) by LVS
+against the drawn slice.
 
-- `make search-transistors` on commit 309e300 (run as `signoff sim` with one job): the controller's gate netlist
-  searched column 0 of the whole macro at tt with two mismatch samples. Sample 1 fired 1000, 1100, 1010 and
-  1001 with HALF high, decided 1, 0, 0, 0 and left 1000; sample 2 decided 1, 0, 0, 1 and left 1001. In both
-  the decision with HALF high is 1 at the code left and 0 one code up, and column 1's first firings repeat it at
-  the code left. Neither sample ended at 0000 or 1111, so the end check did not run on transistors.
-- `make flow-check` on commit 309e300: the controller's SPICE netlist at tt set every code to 1000 on
-  reset, and loading shifts with CODE_LOAD moved the expected bits through the chain and out at CODE_SO, with
-  no wrong bit.
-- `make noise` on commit 309e300: 0.93 mV rms of input noise, referred to the bitline split from 1 MHz to 1 GHz,
-  an estimate from `.noise` at the latch's balanced point (the datasheet says how it was set up).
-- `make trim-corners` on the extracted slice of commit f2bbe83 left every one of the 150 samples within -3.71
-  and 4.10 mV after the search, the widest at ff_hot. The slice has not changed since.
+Outside CI, on the netlists of that run (commits b6184d1 and 24515e7 hold the same circuits):
 
-Runs outside CI from earlier commits, with their results, are in the design notes: the trim search at all five
-corners, the crossings beyond the locked corners (with passives opposite the transistors, and wake at ss and
--40 C), the march at shorter cycles, and the netgen comparison of each drawn schematic with the netlist it
-replaced. The march runs at a 6 ns cycle, which is also the shortest cycle that every corner reads back with
-margin (5 ns fails at sf_cold).
+- `make trim-corners`: all 150 samples decided, none set CAL_FAIL, and every residual after the search lies
+  within -4.10 and 4.10 mV, the widest at ff_hot.
+- `make sleepcut-corners`: no wrong bit at any of the five corners.
+- `make wake-phases` at tt: the first correct read came 5.2 to 14.9 ns after SLEEP fell over the seven clock
+  phases, the latest with the ignored edge 0.06 ns before READY.
+- `make crossings`: access 1.29 to 2.75 ns, decision 0.357 to 0.695 ns and the latch split 176 to 204 mV at
+  the five crossings, and wake at ss and -40 C 16.99 ns. Only the lowest bitline in a read (30.0 to 51.4 %) and
+  the stretch decision missed.
 
-Not run on the final netlists: `make wake-phases`, `make sleepcut-corners`, `make crossings` and
-`make trim-corners` since the control gained the ACCEPT latch. The rest of the macro is not drawn, so only the slice is
-extracted. The passive corners reach the estimated wire loads through the PDK's capacitance corner, and the
-extracted slice's own wiring keeps Magic's typical values.
+On commit 309e300, before the trim controller's DOUT gates moved to the output latches and before the bit cell
+was extracted, and not run again since:
+
+- `make search-transistors` (run as `signoff sim` with one job): the controller's gate netlist searched column 0
+  of the whole macro at tt with two mismatch samples. Sample 1 fired 1000, 1100, 1010 and 1001 with HALF high,
+  decided 1, 0, 0, 0 and left 1000; sample 2 decided 1, 0, 0, 1 and left 1001. In both the decision with HALF
+  high is 1 at the code left and 0 one code up. Neither sample ended at 0000 or 1111, so the end check did not
+  run on transistors.
+- `make flow-check`: the controller's SPICE netlist at tt set every code to 1000 on reset, and loading shifts
+  with CODE_LOAD moved the expected bits through the chain and out at CODE_SO, with no wrong bit.
+- `make noise`: 0.93 mV rms of input noise, referred to the bitline split from 1 MHz to 1 GHz, an estimate from
+  `.noise` at the latch's balanced point (the datasheet says how it was set up).
+
+Runs from earlier commits, with their results, are in the design notes: the trim search at all five corners on
+earlier slices, the march at shorter cycles, and the netgen comparison of each drawn schematic with the netlist
+it replaced. The march runs at a 6 ns cycle, which is also the shortest cycle that every corner reads back with
+margin (5 ns fails at sf_cold). The rest of the macro is not drawn, so only the slice and the bit cell are
+extracted. The passive corners reach the estimated wire loads through the
+PDK's capacitance corner, and the extracted wiring keeps Magic's typical values.
 
 ## Building and testing
 
@@ -217,11 +228,45 @@ decision from a 50 mV split with the bitlines driven through a source impedance.
 drawn bit cell with the same checks, the array and the array on the slice tile for DRC and LVS, and the cell's
 read margin and write trip with 30 mismatch samples at every corner on its extraction.
 
-A whole-macro transient holds about 4 GB of memory, and 8 GB with the trim controller's gate netlist, so
-`make signoff` runs signoff with three jobs (`JOBS=N` changes it); four jobs ran out of memory.
-`.ci/run` in a fresh clone took 3747 s (62.5 min) on 8 cores for commit 309e300; the flow of the trim
-controller took about 3 minutes of that. Its longest run is the march at sf_cold, which took 935 s inside that
-run against the 15 min budget, and 849 to 943 s in earlier runs.
+`make test` runs the three configurations side by side. The macro's takes its number of jobs from the memory
+and the cores (`JOBS=N` sets it), because a whole-macro run holds about 3.5 GB and the leakage and power runs
+about 7.0 GB each with the trim controller's gate netlist, and both of those can run at once. On the 24 GB
+machines here that gives four jobs. The slice and bit cell configurations share the cores that are left, and
+they and the flow of the trim controller run while the macro's configuration waits for that flow.
+
+`.ci/run` in a fresh clone of commit 5e315c1 took 2,435 s (40.6 min) on 8 cores: about 3 minutes for the
+netlists, the layout, the Tcl tests and the flow, and 2,264 s for the macro's sign-off, of which the spec check
+took 2,227 s with four jobs. The memory of the machine peaked at 21.3 GB of 23.5 GB. Each testbench's time and
+peak memory in that run (signoff's run folders, and ngspice's resident memory sampled every 5 s):
+
+| Testbench | Runs | Time of all runs (s) | Longest run (s) | Peak memory (GB) |
+|---|---|---|---|---|
+| march | 5 | 2655 | 733 (sf_cold) | 3.2 |
+| wake | 5 | 949 | 248 (sf_cold) | 3.2 |
+| model | 5 | 923 | 217 (sf_cold) | 3.4 |
+| trim | 60 | 869 | 19 | 0.1 |
+| access | 5 | 578 | 141 (sf_cold) | 3.4 |
+| trimcurve | 5 | 570 | 150 (sf_cold) | 0.1 |
+| leakage | 1 | 524 | 524 (ff_hot) | 7.0 |
+| firing | 5 | 488 | 125 (sf_cold) | 3.2 |
+| sleepcut | 1 | 412 | 412 (ss_hot) | 3.2 |
+| power | 1 | 370 | 370 (tt) | 7.0 |
+| sense | 2 | 79 | 40 (ss_hot) | 1.8 |
+| decision | 5 | 34 | 8 | 0.2 |
+| logic, reset, flow | 3 | a few seconds each | | |
+
+The runs add up to 8,454 s, so the spec check kept its four jobs busy almost all the time. signoff's faults
+took 39 s more, and signoff/bitcell.toml and signoff/colslice.toml about 4 minutes and under one minute beside
+the flow. On a 2-core machine (two macro jobs) the same work comes to about 80 to 85 minutes, inside the 120
+minutes of a CI run. The path to the plan's 30 minutes:
+
+- More memory: every further 3.7 GB gives one more macro job, so a 32 GB machine runs six, and the spec check
+  would take about 25 minutes.
+- The slice searches (trim, trimcurve and the model's thresholds) start one ngspice run for every decision, and
+  about 0.45 s of each 0.75 s run loads the PDK's models. One simulator process for each search, with only its
+  sources altered between decisions, would save about 1,100 s of runs.
+- The march is a third of the runs, and its run at sf_cold (733 s) is the floor of any schedule, so the spec
+  check cannot go below about 12 minutes however many jobs it has.
 
 Longer runs stay out of CI and are make targets:
 
@@ -245,9 +290,9 @@ Longer runs stay out of CI and are make targets:
 | `flow/` | The OpenROAD flow of the trim controller: configuration, constraints, retiming and the SPICE writer |
 | `layout/` | The Magic scripts of the column slice and its tile, the bit cell, and the array with the array on the slice tile, and their drawing procedures (`draw.tcl`) |
 | `cells/` | Leaf cells as xschem schematics (`NAME.sch`): `bitcell` and `colslice` are drawn schematics, the others are typed out from device lists (`NAME.cell`) |
-| `spice/` | Levels above the leaf cells: column and the slice tile (hand-written), array, core, macro, and the drawn array alone and on the slice tile (typed out by `scripts/levels.tcl`) |
+| `spice/` | Levels above the leaf cells: column, replica column and the slice tile (hand-written), array, core, macro, and the drawn array alone and on the slice tile (typed out by `scripts/levels.tcl`) |
 | `benches/` | ngspice testbenches (the whole-macro decks are typed out by `scripts/benches.tcl`), the Icarus testbenches of the logic, reset and model benches, the command benches, and the configurations that run outside CI (`crossings.toml`, `search.toml`, `noise.toml`) |
-| `scripts/` | Tcl: schematic, netlist and deck generators, the offset measurement and trim search (`offset.tcl`), the model bench's fit (`model.tcl`), the Icarus runner (`icarus.tcl`), the flow figures (`flowfigures.tcl`), the transistor search check (`search.tcl`) and the datasheet plots; Python: the pictures of the layout (`slice_png.py`, `layout_png.py`) |
+| `scripts/` | Tcl: schematic, netlist and deck generators, the offset measurement and trim search (`offset.tcl`), the model bench's fit (`model.tcl`), the Icarus runner (`icarus.tcl`), the flow figures (`flowfigures.tcl`), the transistor search check (`search.tcl`), the merge of the extracted slice's fingers (`merge_fingers.tcl`) and the datasheet plots; Python: the pictures of the layout (`slice_png.py`, `layout_png.py`) |
 | `tests/` | Tcl tests (`tests/all.tcl`), their inputs (`tests/cases/`) and the planted faults (`tests/faults/`) |
 | `signoff/` | The signoff configuration, the copy of the locked limits and the open items |
 | `doc/` | Datasheet with its plots, design review, design notes, the records of attempts on rows out of reach (`doc/attempts/`) and the picture of the slice |

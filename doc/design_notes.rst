@@ -703,6 +703,62 @@ sf_cold to fs_hot in the run of ``.ci/run`` on commit 5e315c1).
   tt and 50.8 % at ss_hot, read power 0.9418 mW, and access 1.70 ns at tt and
   2.62 ns at ss_hot (``signoff sim`` of the power and access testbenches on
   the circuit of commit 24515e7).
+The rows moved as below between the run of ``.ci/run`` on commit 309e300 and
+the one on commit 5e315c1, with the worst corner of each. The second run also
+holds the read energy changes and the merged slice, so the moves are not the
+bit cell's alone.
+
+.. list-table:: Worst figure of each row, runs of .ci/run on commits 309e300 and 5e315c1
+   :header-rows: 1
+
+   * - Row
+     - 309e300
+     - 5e315c1
+   * - Read access (ns)
+     - 2.46 (ss_hot)
+     - 2.62 (ss_hot)
+   * - Decision in the column (ns)
+     - 0.694 (ss_hot)
+     - 0.695 (ss_hot)
+   * - First correct read after wake (ns)
+     - 16.8 (sf_cold)
+     - 17.0 (sf_cold)
+   * - Power-down leakage (uA)
+     - 0.370
+     - 0.337
+   * - Read power (mW)
+     - 0.996
+     - 0.942
+   * - Model access error (%)
+     - -7.01 (sf_cold)
+     - -5.56 (ss_hot)
+   * - Latch split at SAE (mV)
+     - 284 (fs_hot)
+     - 154 (fs_hot)
+   * - Latch split in the model's block deck (mV)
+     - 284 (fs_hot)
+     - 152 (fs_hot)
+   * - Lowest bitline in a read (%)
+     - -3.5 (sf_cold), 14.4 at tt
+     - 1.7 (sf_cold), 41.7 at tt
+   * - Lowest bitline after SAE (mV)
+     - 1180 (sf_cold)
+     - 1226 (sf_cold)
+   * - Bit cell read margin, least of 30 (mV)
+     - 244 (sf_cold, schematic)
+     - 259 (sf_cold, extracted)
+   * - Bit cell write trip, least of 30 (mV)
+     - 368 (fs_hot, schematic)
+     - 315 (fs_hot, extracted)
+   * - Offset after trim at tt and ff_hot (mV)
+     - -3.32 to 2.93, -3.71 to 4.10
+     - -3.32 to 3.32, -4.10 to 4.10
+
+The march, the firings, sleepcut, VDDP at wake, the trim reach and step and the
+mid-trim offset did not move. The split at SAE fell most, because the
+extracted wordline rises later against the replica wordline, which still
+carries no wire. It keeps 54 mV above its minimum at fs_hot.
+
 - **The slice's control lines were counted twice.** The levels carried 9 fF
   of estimated wire on PRE_B, ISO_B, SAE, WEN and HALF for their run across
   the sixteen columns, which the extracted slices already hold (8.3, 1.9, 1.6,

@@ -131,6 +131,13 @@ real-number model, and "RTL" and "flow" the trim controller's own checks. Unmet 
 | Setup slack, slow and fast views, 5 % derate (ns) | at least 0 | 0.664 | | | | | flow | met |
 | Hold slack, slow and fast views, 5 % derate (ns) | at least 0 | 0.189 | | | | | flow | met |
 
+The trim step is out of reach after four recorded attempts (the records Trim step, attempt 2 to 5). The offset
+that a load-imbalance trim cancels per code goes with I/gm of the latch pair at firing, which follows the supply,
+the temperature and both device corners by more than the 12.5 % that a step between 5.33 and 6.0 mV allows. A
+sense enable level fitted to the five locked corners met the step there but missed at 1.98 V and -40 C, inside
+the specified range, so no such circuit is built. The search still leaves every sample within the
+specification's 5 mV.
+
 The drawn slice passes DRC (the PDK's KLayout deck and Magic's full rules) and LVS alone and in its tile of
 sixteen, and its extraction holds 129 fF of wiring. The bit cell, the array and the array on the slice tile pass
 the same DRC and LVS, and the extracted cell holds 5.9 fF of wiring. The model's access time is 1.25 to 2.47 ns

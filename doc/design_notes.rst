@@ -63,6 +63,12 @@ Simulation set-up
   ``build/layout/colslice.gds``). The default target now depends on the
   layout, and ``tests/make.test`` checks in a dry run that every layout a
   configuration names is drawn before the first testbench.
+- **The flow stopped when make test ran in parallel.** With the three sign-off
+  configurations side by side (``make -j``), the stock flow's own Makefile
+  inherited the job server and stopped on a missing
+  ``2_1_floorplan.sdc`` after 17 s of the first fresh-clone ``.ci/run`` on
+  commit 4adbb50. The flow is now started with ``-j 1``, and the slice and bit
+  cell configurations still run beside it.
 - **A waveform appeared at the project's root.** The model testbench runs the
   access deck, whose waveform for the datasheet is written to the working
   folder, and it started ngspice from the root. The model testbench now

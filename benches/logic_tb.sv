@@ -468,6 +468,153 @@ module logic_tb;
         end_case(name);
     endtask
 
+    // UNKNOWN INPUTS
+    // An X at a sampled input must reach the chip simulation as a warning and as unknown data.
+    logic [15:0] stored [0:15];
+
+    task automatic write_word(input logic [3:0] word, input logic [15:0] data);
+        @(negedge CLK) {CE, WE, ADDR, DIN} = {2'b11, word, data};
+        @(negedge CLK) {CE, WE} = 2'b00;
+    endtask
+
+    task automatic read_word(input logic [3:0] word, output logic [15:0] data);
+        @(negedge CLK) {CE, WE, ADDR} = {2'b10, word};
+        @(negedge CLK) CE = 1'b0;
+        data = DOUT;
+    endtask
+
+    task automatic fill_words;
+        for (int word = 0; word < 16; word++) begin
+            stored[word] = $random(seed);
+            write_word(4'(word), stored[word]);
+        end
+    endtask
+
+    // One cycle with the given inputs, then idle inputs at the next falling edge.
+    task automatic cycle_with(input logic ce, input logic we, input logic [3:0] address, input logic [15:0] data);
+        @(negedge CLK) {CE, WE, ADDR, DIN} = {ce, we, address, data};
+        @(negedge CLK) {CE, WE, ADDR} = '0;
+    endtask
+
+    task automatic check_warnings(input string name, input int earlier, input int expected);
+        if (dut.warnings - earlier != expected)
+            fail(name, $sformatf("%0d warnings instead of %0d", dut.warnings - earlier, expected));
+    endtask
+
+    // Words read back: those listed must be wholly unknown, the others as stored.
+    task automatic check_words(input string name, input logic [15:0] unknown_words);
+        logic [15:0] data;
+        for (int word = 0; word < 16; word++) begin
+            read_word(4'(word), data);
+            if (unknown_words[word] && data !== 16'hxxxx)
+                fail(name, $sformatf("word %0d reads %h instead of unknown", word, data));
+            if (!unknown_words[word] && data !== stored[word])
+                fail(name, $sformatf("word %0d reads %h, written %h", word, data, stored[word]));
+        end
+    endtask
+
+    task automatic case_unknown_write_address;
+        string name = "unknown_write_address";
+        int earlier;
+        begin_case(name);
+        fill_words();
+        earlier = dut.warnings;
+        cycle_with(1'b1, 1'b1, 4'b01x0, 16'h1234);
+        check_warnings(name, earlier, 1);
+        check_words(name, 16'hffff);
+        end_case(name);
+    endtask
+
+    task automatic case_unknown_write_enable;
+        string name = "unknown_write_enable";
+        int earlier;
+        begin_case(name);
+        fill_words();
+        earlier = dut.warnings;
+        cycle_with(1'b1, 1'bx, 4'd5, ~stored[5]);
+        if (DOUT !== 16'hxxxx) fail(name, $sformatf("DOUT %h after a cycle that could have been a read", DOUT));
+        check_warnings(name, earlier, 1);
+        check_words(name, 16'h0020);
+        end_case(name);
+    endtask
+
+    task automatic case_unknown_cycle_enable;
+        string name = "unknown_cycle_enable";
+        int earlier;
+        logic [15:0] data;
+        begin_case(name);
+        fill_words();
+        read_word(4'd2, data);
+        earlier = dut.warnings;
+        cycle_with(1'bx, 1'b1, 4'd7, ~stored[7]);
+        if (DOUT !== stored[2]) fail(name, $sformatf("DOUT %h moved in a cycle that could only write", DOUT));
+        cycle_with(1'bx, 1'b0, 4'd8, 16'h0000);
+        if (DOUT !== 16'hxxxx) fail(name, $sformatf("DOUT %h after a cycle that could have been a read", DOUT));
+        check_warnings(name, earlier, 2);
+        check_words(name, 16'h0080);
+        end_case(name);
+    endtask
+
+    task automatic case_unknown_read_address;
+        string name = "unknown_read_address";
+        int earlier;
+        begin_case(name);
+        fill_words();
+        earlier = dut.warnings;
+        cycle_with(1'b1, 1'b0, 4'bx011, 16'h0000);
+        if (DOUT !== 16'hxxxx) fail(name, $sformatf("DOUT %h after a read of an unknown address", DOUT));
+        check_warnings(name, earlier, 1);
+        check_words(name, 16'h0000);
+        end_case(name);
+    endtask
+
+    // Unknown data bits are stored as unknown, the others as written, and a write with data alone unknown is no warning.
+    task automatic case_unknown_data_bits;
+        string name = "unknown_data_bits";
+        int earlier;
+        logic [15:0] data;
+        begin_case(name);
+        fill_words();
+        earlier = dut.warnings;
+        write_word(4'd9, 16'hab0x);
+        write_word(4'd10, 16'hx5c3);
+        read_word(4'd9, data);
+        if (data !== 16'hab0x) fail(name, $sformatf("word 9 reads %h, written ab0x", data));
+        read_word(4'd10, data);
+        if (data !== 16'hx5c3) fail(name, $sformatf("word 10 reads %h, written x5c3", data));
+        check_warnings(name, earlier, 0);
+        end_case(name);
+    endtask
+
+    // An unknown SLEEP leaves READY unknown until SLEEP falls, and the array keeps its data.
+    task automatic case_unknown_sleep;
+        string name = "unknown_sleep";
+        int earlier;
+        begin_case(name);
+        fill_words();
+        earlier = dut.warnings;
+        @(negedge CLK) SLEEP = 1'bx;
+        @(negedge CLK);
+        if (READY !== 1'bx) fail(name, $sformatf("READY %b after an unknown SLEEP", READY));
+        SLEEP = 1'b0;
+        cycles(2);
+        if (READY !== 1'b1) fail(name, $sformatf("READY %b after SLEEP fell", READY));
+        check_warnings(name, earlier, 1);
+        check_words(name, 16'h0000);
+        end_case(name);
+    endtask
+
+    task automatic case_unknown_cal;
+        string name = "unknown_cal";
+        int earlier;
+        begin_case(name);
+        earlier = dut.warnings;
+        @(negedge CLK) CAL = 1'bx;
+        @(negedge CLK) CAL = 1'b0;
+        check_warnings(name, earlier, 1);
+        end_case(name);
+    endtask
+
     // MAIN
     // A case that hangs never prints its result, and the missing "done" fails the bench.
     initial begin
@@ -482,6 +629,13 @@ module logic_tb;
         case_readback();
         case_busy();
         case_firing_codes();
+        case_unknown_data_bits();
+        case_unknown_write_address();
+        case_unknown_write_enable();
+        case_unknown_cycle_enable();
+        case_unknown_read_address();
+        case_unknown_sleep();
+        case_unknown_cal();
         $display("done");
         $finish(0);
     end

@@ -116,25 +116,62 @@ module bazot_model #(
     always @(negedge RESET_N)
         if (asleep) wake();
 
+    // UNKNOWN INPUTS
+    // A chip simulation that drives X into the macro must see it, so an unknown control input at an
+    // edge that the macro would sample is reported, and whatever the cycle could have done is unknown.
+    int warnings = 0;
+
+    task automatic warn(input string message);
+        warnings++;
+        $display("WARNING: %m: %s at %0t ns", message, $realtime);
+    endtask
+
+    task automatic unknown_cycle(input logic could_write, input logic could_read);
+        if (could_write) begin
+            if ($isunknown(ADDR))
+                for (int word = 0; word < 16; word++) memory[word] = 'x;
+            else
+                memory[ADDR] = 'x;
+        end
+        if (could_read)
+            fork begin #(T_ACCESS_NS); DOUT = 'x; end join_none
+    endtask
+
     // GO LATCH
     // An edge starts a cycle only if READY has been high for its setup time and the request is
     // high. The request is CAL_FIRE while CAL_BUSY is high, so reads and writes are ignored then.
     logic go;
     logic request;
+    logic allowed;
 
     assign request = CAL_BUSY ? cal_fire : CE;
 
     always @(posedge CLK) begin
-        go = RESET_N && READY && $realtime - ready_since >= READY_SETUP_NS && request;
+        allowed = RESET_N && READY && $realtime - ready_since >= READY_SETUP_NS;
+        go = allowed && request;
         accepted <= #(T_LATCH_NS) go;
 
-        if (go) begin
+        if (allowed === 1'b1 && CAL_BUSY === 1'b0 &&
+                ($isunknown(CE) || CE === 1'b1 && $isunknown({WE, ADDR}))) begin
+            warn($sformatf("unknown input in a cycle (CE %b, WE %b, ADDR %b)", CE, WE, ADDR));
+            unknown_cycle(CE !== 1'b0 && WE !== 1'b0, CE !== 1'b0 && WE !== 1'b1);
+        end else if (go) begin
             if (CAL_BUSY)
                 fork sense(1'b1, ADDR); join_none
             else if (WE)
                 memory[ADDR] = DIN;
             else
                 fork sense(1'b0, ADDR); join_none
+        end
+
+        // An unknown SLEEP leaves the power state unknown until SLEEP is driven low.
+        if (RESET_N === 1'b1 && READY === 1'b1) begin
+            if ($isunknown(CAL)) warn("unknown CAL");
+            if ($isunknown(SLEEP)) begin
+                warn("unknown SLEEP");
+                asleep = 1'b1;
+                READY <= #(T_LATCH_NS) 1'bx;
+            end
         end
 
         // SLEEP is taken on an edge that READY allows, and the cycle started on it finishes.

@@ -31,8 +31,8 @@ proc icarus::simulate {dir name sources} {
 
 # RESULTS
 # Each line of a testbench is "plan CASE", "pass CASE", "fail CASE REASON", "miss CASE REASON",
-# "unknown CASE COUNT", "note ..." or "done". A case that is planned and never reports counts as
-# a failure, and a log without "done" did not finish.
+# "unknown CASE COUNT", "note ...", "done", or a warning of the model ("WARNING: ..."). A case that is
+# planned and never reports counts as a failure, and a log without "done" did not finish.
 proc icarus::tally {output} {
     set planned {}
     set reported {}
@@ -47,6 +47,7 @@ proc icarus::tally {output} {
         if {$done} {
             error "line after done: $line"
         }
+        if {[string match "WARNING: *" $line]} continue
         if {$line eq "done"} {
             set done 1
             continue

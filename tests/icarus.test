@@ -49,6 +49,18 @@ test tally-1.8 {empty log fails} -body {
     tally_case empty.log
 } -returnCodes error -result {simulation ended before done}
 
+test tally-1.9 {warnings of the model pass through, but not after done} -body {
+    tally_case logic_warning.log
+} -returnCodes error -result {line after done: WARNING: logic_tb.dut.warn: unknown CAL at 3925000 ns}
+
+test tally-1.10 {warnings of the model leave the cases as they report} -body {
+    set channel [open [file join $::cases logic_warning.log]]
+    set lines [lrange [split [read $channel] \n] 0 end-2]
+    close $channel
+    set result [icarus::tally [join $lines \n]]
+    list [dict get $result failures] [dict keys [dict get $result failed]] [dict get $result cases]
+} -result {1 unknown_write_address {unknown_write_address readback}}
+
 # RESET TEST LOGS
 
 test tally-2.1 {unknown outputs summed over the checkpoints} -body {

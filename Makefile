@@ -3,7 +3,7 @@ TYPED := replica rowdec control sequencer header doutlatch
 CELLS := $(DRAWN) $(TYPED)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-LEVELS := spice/array.spice spice/core.spice spice/macro.spice spice/bitarray.spice spice/columns.spice
+LEVELS := spice/array.spice spice/core.spice spice/macro.spice spice/bitarray.spice spice/columns.spice spice/bank.spice
 DECKS := march access wake leakage power sleepcut firing search
 CONFIG := signoff/bazot.toml
 CORNER ?= tt
@@ -27,9 +27,10 @@ CONFIGS := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.t
 .PHONY: all netlist $(CONFIGS:%=signoff-%) schematics generated check-generated layout layout-png datasheet-plots flow flow-check test tcltest signoff wake-phases sleepcut-corners trim-corners crossings search-transistors noise clean
 .DELETE_ON_ERROR:
 
-all: netlist layout $(MERGED)
-	signoff sim $(CONFIG) march --corner $(CORNER) --out build/signoff/make-march
-	signoff sim $(CONFIG) access --corner $(CORNER) --out build/signoff/make-access
+# The macro's rows at every corner. signoff's verdict sets the status: SIGNOFF PARTIAL (0) when every row
+# that misses is an open item of signoff/pending, SIGNOFF FAIL (1) on any other miss, a crash or a missing file.
+all: netlist layout $(MERGED) build/flow/bazot_trim.spice
+	signoff run -j $(JOBS) --only spec --out build/signoff/make $(CONFIG)
 
 # SCHEMATICS AND NETLISTS
 # The bit cell and the column slice are drawn schematics, the other cells are typed out from their device lists.
@@ -79,14 +80,19 @@ check-generated:
 	for deck in $(DECKS); do diff -q benches/$$deck.sp build/generated/benches/$$deck.sp || exit 1; done
 
 # LAYOUT
-# Magic draws the slice, the bit cell, the array and their tiles in a few seconds, so the layout is always
-# redrawn. The array script places the slice tile as written, so the slice is drawn first.
+# Magic draws every leaf and assembly in about a minute, so the layout is always redrawn. Each assembly places
+# its parts as written, so the slice comes before the array and the leaves before the bank.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := colslice colslice_tile bitcell bitarray columns
+LAYOUTS := colslice colslice_tile bitcell bitarray columns rowdec replica doutlatch doutlatch_row bank
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
 layout:
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/colslice.tcl
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/array.tcl
+	$(MAGIC) layout/colslice.tcl
+	$(MAGIC) layout/array.tcl
+	$(MAGIC) layout/rowdec.tcl
+	$(MAGIC) layout/replica.tcl
+	$(MAGIC) layout/doutlatch.tcl
+	$(MAGIC) layout/bank.tcl
 	for gds in $(LAYOUTS:%=build/layout/%.gds); do test -s $$gds || exit 1; done
 
 # MERGED SLICE

@@ -106,13 +106,32 @@ cload14 dout14 0 10f
 xload15 0 dout15 0 0 vdrive vdrive load_q15 sky130_fd_sc_hd__dfxtp_1
 cload15 dout15 0 10f
 
-* BITLINE LOAD PROBES
+* LINE LOAD PROBES
 vprobe_supply probe_supply 0 {vdd}
 vprobe_bl probe_bl 0 pwl(0 {vdd} 4n {vdd} 5n {vdd-0.5})
 vprobe_rbl probe_rbl 0 pwl(0 {vdd} 4n {vdd} 5n {vdd-0.5})
+vprobe_wl probe_wl 0 pwl(0 0 4n 0 5n {vdd})
+vprobe_rwl probe_rwl 0 pwl(0 0 4n 0 5n {vdd})
 xprobe_column probe_bl probe_supply 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 probe_supply probe_supply 0 0 0
 + 0 0 0 probe_supply 0 probe_q probe_qb probe_supply probe_supply 0 column
 xprobe_replica probe_rbl 0 probe_supply probe_supply 0 replica_column
+xprobe_replica_rwl probe_supply probe_rwl probe_supply probe_supply 0 replica_column
+xprobe_cell0 probe_supply probe_supply probe_wl probe_supply 0 bitcell
+xprobe_cell1 probe_supply probe_supply probe_wl probe_supply 0 bitcell
+xprobe_cell2 probe_supply probe_supply probe_wl probe_supply 0 bitcell
+xprobe_cell3 probe_supply probe_supply probe_wl probe_supply 0 bitcell
+xprobe_cell4 probe_supply probe_supply probe_wl probe_supply 0 bitcell
+xprobe_cell5 probe_supply probe_supply probe_wl probe_supply 0 bitcell
+xprobe_cell6 probe_supply probe_supply probe_wl probe_supply 0 bitcell
+xprobe_cell7 probe_supply probe_supply probe_wl probe_supply 0 bitcell
+xprobe_cell8 probe_supply probe_supply probe_wl probe_supply 0 bitcell
+xprobe_cell9 probe_supply probe_supply probe_wl probe_supply 0 bitcell
+xprobe_cell10 probe_supply probe_supply probe_wl probe_supply 0 bitcell
+xprobe_cell11 probe_supply probe_supply probe_wl probe_supply 0 bitcell
+xprobe_cell12 probe_supply probe_supply probe_wl probe_supply 0 bitcell
+xprobe_cell13 probe_supply probe_supply probe_wl probe_supply 0 bitcell
+xprobe_cell14 probe_supply probe_supply probe_wl probe_supply 0 bitcell
+xprobe_cell15 probe_supply probe_supply probe_wl probe_supply 0 bitcell
 
 * CHECKS
 .control
@@ -130,7 +149,7 @@ save v(xmacro.xcore.xarray.xcolumn10.xslice.slb) v(xmacro.xcore.xarray.bl10) v(x
 save v(xmacro.xcore.xarray.blb11) v(xmacro.xcore.xarray.xcolumn12.xslice.sl) v(xmacro.xcore.xarray.xcolumn12.xslice.slb) v(xmacro.xcore.xarray.bl12) v(xmacro.xcore.xarray.blb12) v(xmacro.xcore.xarray.xcolumn13.xslice.sl)
 save v(xmacro.xcore.xarray.xcolumn13.xslice.slb) v(xmacro.xcore.xarray.bl13) v(xmacro.xcore.xarray.blb13) v(xmacro.xcore.xarray.xcolumn14.xslice.sl) v(xmacro.xcore.xarray.xcolumn14.xslice.slb) v(xmacro.xcore.xarray.bl14)
 save v(xmacro.xcore.xarray.blb14) v(xmacro.xcore.xarray.xcolumn15.xslice.sl) v(xmacro.xcore.xarray.xcolumn15.xslice.slb) v(xmacro.xcore.xarray.bl15) v(xmacro.xcore.xarray.blb15) i(vprobe_bl)
-save i(vprobe_rbl)
+save i(vprobe_rbl) i(vprobe_wl) i(vprobe_rwl)
 tran 0.1n 80n
 meas tran supply find v(vpwr) at=20n
 let half = supply / 2
@@ -241,13 +260,21 @@ meas tran low_blb15 min v(xmacro.xcore.xarray.blb15) from=40n to=70n
 compose lows values low_bl0 low_blb0 low_bl1 low_blb1 low_bl2 low_blb2 low_bl3 low_blb3 low_bl4 low_blb4 low_bl5 low_blb5 low_bl6 low_blb6 low_bl7 low_blb7 low_bl8 low_blb8 low_bl9 low_blb9 low_bl10 low_blb10 low_bl11 low_blb11 low_bl12 low_blb12 low_bl13 low_blb13 low_bl14 low_blb14 low_bl15 low_blb15
 let read_bitline_pct = vecmin(lows) / supply * 100
 print read_bitline_pct
-* Bitline and replica bitline load from the charge of their probe steps
+* Line loads from the charge of their probe steps, and the ratio of RBL to BL that the control was timed with
 meas tran bl_charge integ i(vprobe_bl) from=4n to=8n
 let bl_cap_ff = abs(bl_charge) / 0.5 * 1e15
 print bl_cap_ff
 meas tran rbl_charge integ i(vprobe_rbl) from=4n to=8n
 let rbl_cap_ff = abs(rbl_charge) / 0.5 * 1e15
 print rbl_cap_ff
+meas tran wl_charge integ i(vprobe_wl) from=4n to=8n
+let wl_cap_ff = abs(wl_charge) / supply * 1e15
+print wl_cap_ff
+meas tran rwl_charge integ i(vprobe_rwl) from=4n to=8n
+let rwl_cap_ff = abs(rwl_charge) / supply * 1e15
+print rwl_cap_ff
+let rbl_ratio = rbl_cap_ff / bl_cap_ff
+print rbl_ratio
 * Column 0 through the reads, for the datasheet's read waveform
 wrdata read_waveform.txt v(clk) v(xmacro.xcore.sae) v(xmacro.xcore.xarray.bl0) v(xmacro.xcore.xarray.blb0) v(dout0)
 .endc

@@ -235,24 +235,32 @@ proc march {} {
     set ::period $normal
 }
 
-# BITLINE LOAD
-# A column and the replica column apart from the macro, every row off and the slice idle (precharge, isolation
-# and write driver off). A source steps BL and RBL down by a read's swing, and the charge that it delivers gives
-# the load that the extracted cells and wires put on each line.
+# LINE LOADS
+# A column, the replica column and a row of cells apart from the macro, every row off and the slice idle
+# (precharge, isolation and write driver off). A source steps BL and RBL down by a read's swing, and WL and
+# RWL up by the full supply, and the charge that it delivers gives the load that the extracted cells and wires
+# put on each line. The RWL probe's replica holds its bitline at the supply.
 set probe_start 4.0   ;# ns, before the macro's first edge
 set probe_step 0.5    ;# V
 
-proc bitline_load {} {
+proc line_loads {} {
     set start [ns $::probe_start]
     set end [ns [expr {$::probe_start + 1}]]
-    set text "\n* BITLINE LOAD PROBES\n"
+    set text "\n* LINE LOAD PROBES\n"
     append text "vprobe_supply probe_supply 0 {vdd}\n"
     foreach line {bl rbl} {
         append text "vprobe_$line probe_$line 0 pwl(0 {vdd} $start {vdd} $end {vdd-$::probe_step})\n"
     }
+    foreach line {wl rwl} {
+        append text "vprobe_$line probe_$line 0 pwl(0 0 $start 0 $end {vdd})\n"
+    }
     append text "xprobe_column probe_bl probe_supply [lrepeat 16 0] probe_supply probe_supply 0 0 0\n"
     append text "+ 0 0 0 probe_supply 0 probe_q probe_qb probe_supply probe_supply 0 column\n"
     append text "xprobe_replica probe_rbl 0 probe_supply probe_supply 0 replica_column\n"
+    append text "xprobe_replica_rwl probe_supply probe_rwl probe_supply probe_supply 0 replica_column\n"
+    for {set column 0} {$column < 16} {incr column} {
+        append text "xprobe_cell$column probe_supply probe_supply probe_wl probe_supply 0 bitcell\n"
+    }
     return $text
 }
 
@@ -263,7 +271,7 @@ proc access {} {
     set cycles [list [dict create op write word 5 data $data] [dict create op write word 10 data [expr {$data ^ 0xFFFF}]] \
         [dict create op read word 5] [dict create op read word 10] [dict create op read word 5] [dict create op idle]]
     set text [deck_head "BAZOT access: clock to DOUT, slowest bit and edge, after a row of opposite data"]
-    append text [drivers $cycles] [macro_instance] [bitline_load]
+    append text [drivers $cycles] [macro_instance] [line_loads]
     set measures ""
     set names {}
     foreach index {3 4} {
@@ -280,7 +288,7 @@ proc access {} {
         lappend probes "v(xmacro.xcore.xarray.xcolumn$column.xslice.sl) v(xmacro.xcore.xarray.xcolumn$column.xslice.slb)" \
             "v(xmacro.xcore.xarray.bl$column) v(xmacro.xcore.xarray.blb$column)"
     }
-    append text "\n* CHECKS\n.control\n[save_line "v(clk) v(xmacro.xcore.sae) [join $probes] i(vprobe_bl) i(vprobe_rbl)"]"
+    append text "\n* CHECKS\n.control\n[save_line "v(clk) v(xmacro.xcore.sae) [join $probes] i(vprobe_bl) i(vprobe_rbl) i(vprobe_wl) i(vprobe_rwl)"]"
     append text [transient 0.1n [stop_time $cycles]]
     append text $measures
     append text "compose delays values [join $names]\n"
@@ -305,12 +313,14 @@ proc access {} {
     append text "compose lows values [join $lows]\n"
     append text "let read_bitline_pct = vecmin(lows) / supply * 100\n"
     append text "print read_bitline_pct\n"
-    append text "* Bitline and replica bitline load from the charge of their probe steps\n"
-    foreach line {bl rbl} {
+    append text "* Line loads from the charge of their probe steps, and the ratio of RBL to BL that the control was timed with\n"
+    foreach line {bl rbl wl rwl} step [list $::probe_step $::probe_step supply supply] {
         append text "meas tran ${line}_charge integ i(vprobe_$line) from=[ns $::probe_start] to=[ns [expr {$::probe_start + 4}]]\n"
-        append text "let ${line}_cap_ff = abs(${line}_charge) / $::probe_step * 1e15\n"
+        append text "let ${line}_cap_ff = abs(${line}_charge) / $step * 1e15\n"
         append text "print ${line}_cap_ff\n"
     }
+    append text "let rbl_ratio = rbl_cap_ff / bl_cap_ff\n"
+    append text "print rbl_ratio\n"
     append text "* Column 0 through the reads, for the datasheet's read waveform\n"
     append text "wrdata read_waveform.txt v(clk) v(xmacro.xcore.sae) v(xmacro.xcore.xarray.bl0) v(xmacro.xcore.xarray.blb0) v(dout0)\n"
     append text ".endc\n.end\n"

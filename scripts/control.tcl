@@ -83,14 +83,14 @@ device wlen_run_up pfet_01v8 WLEN_B RUN VDDP VDDP 1 1
 device wlen_hold_up pfet_01v8 WLEN_B TRIPW VDDP VDDP 1 1
 device wlen_replica_up pfet_01v8 WLEN_B RBL WLEN_X3 VDDP 4 1 "wide against the stack, so WLEN_B rises early on the replica bitline"
 device wlen_write_up pfet_01v8 WLEN_X3 WR VDDP VDDP 4 1
-driver wlen WLEN_B WLEN 8 2 4 1 "sixteen row gates and 20 fF of wire"
+driver wlen WLEN_B WLEN 8 2 8 2 "sixteen row gates and the decoder's 30 fF of drawn line, falling as fast as it rises"
 
 puts $out "\n# REPLICA WORDLINE"
 puts $out "# As many stages from RUN as WLEN and the row decoder, so RWL does not rise ahead of the array wordline."
 cell rwl0 inv_1 "A=RUNX Y=RWL1"
 cell rwl1 inv_1 "A=RWL1 Y=RWL2"
-cell rwl2 inv_1 "A=RWL2 Y=RWL_B"
-cell rwl3 inv_4 "A=RWL_B Y=RWL" "32 gates, like a wordline"
+cell rwl2 inv_2 "A=RWL2 Y=RWL_B"
+cell rwl3 inv_8 "A=RWL_B Y=RWL" "32 gates and the drawn column's 15 fF of line, like a wordline"
 
 puts $out "\n# SLICE DRIVERS"
 driver pre_stage RUN PRE_RUN_B 4 1 2 1 "light on the cycle latch, a seventh of the output stage"

@@ -74,10 +74,11 @@ proc core_level {} {
     append text "\n* WIRE LOAD\n"
     append text "* VDDP route and the n-wells of the periphery, estimated.\n"
     append text "cwire_vddp VDDP VSS 300f\n"
-    append text "* Clamp line along the decoder, isolation and CAL_BUSY lines along the output latches.\n"
-    append text "cwire_clamp clamp VSS {10e-15*cvpp_cor}\n"
-    append text "cwire_iso iso VSS {10e-15*cvpp_cor}\n"
-    append text "cwire_cal_busy CAL_BUSY VSS {10e-15*cvpp_cor}\n"
+    append text "* The drawn decoder and latch row carry the clamp, isolation and CAL_BUSY lines along their length.\n"
+    append text "* What is left is the route from the sequencer and the controller to their edges, about 15 to 20 um.\n"
+    append text "cwire_clamp clamp VSS {3e-15*cvpp_cor}\n"
+    append text "cwire_iso iso VSS {4e-15*cvpp_cor}\n"
+    append text "cwire_cal_busy CAL_BUSY VSS {4e-15*cvpp_cor}\n"
     append text "cwire_rst_b rst_b VSS {5e-15*cvpp_cor}\n"
     append text ".ends core\n"
     return $text
@@ -156,9 +157,38 @@ proc columns_level {} {
     return $text
 }
 
+# DRAWN BANK
+# The decoder, the replica column and the output latches with the array on the slice tile, for LVS of the drawing.
+proc bank_ports {} {
+    set ports [concat [range AL 4] WLEN CLAMP RBL RWL PRE_B ISO_B SAE WEN HALF]
+    for {set column 0} {$column < 16} {incr column} {
+        foreach name {D C0 C1 C2 C3} { lappend ports ${name}_$column }
+    }
+    lappend ports ISO CAL_BUSY
+    for {set column 0} {$column < 16} {incr column} { lappend ports DOUT_$column CAL_DOUT_$column }
+    concat $ports VPWR VDDP VSS
+}
+
+proc bank_level {} {
+    set text [header]
+    append text [wrap [concat .subckt bank [bank_ports]]] \n
+    append text [wrap [concat xrowdec [range AL 4] WLEN CLAMP [range wl 16] VDDP VSS rowdec]] \n
+    append text "xreplica RBL RWL PRE_B VDDP VSS replica\n"
+    set nets {}
+    for {set column 0} {$column < 16} {incr column} {
+        lappend nets D_$column C0_$column C1_$column C2_$column C3_$column q$column qb$column
+    }
+    append text [wrap [concat xcolumns [range wl 16] $nets PRE_B ISO_B SAE WEN HALF VPWR VDDP VSS columns]] \n
+    for {set column 0} {$column < 16} {incr column} {
+        append text "xdout$column q$column qb$column ISO CAL_BUSY DOUT_$column CAL_DOUT_$column VPWR VSS doutlatch\n"
+    }
+    append text ".ends bank\n"
+    return $text
+}
+
 set folder [expr {[llength $argv] ? [lindex $argv 0] : [file join [file dirname [info script]] .. spice]}]
 foreach {name body} [list array [array_level] core [core_level] macro [macro_level] bitarray [bitarray_level] \
-        columns [columns_level]] {
+        columns [columns_level] bank [bank_level]] {
     set stream [open [file join $folder $name.spice] w]
     puts -nonewline $stream $body
     close $stream

@@ -45,7 +45,7 @@ for {set row 0} {$row < 16} {incr row} {
     puts $out "M nr${row}e nfet_01v8 WLB$row WLEN X${row}a VSS 1.26 0.15   # three in series, each three times the minimum width"
     puts $out "M nr${row}a nfet_01v8 X${row}a $a X${row}b VSS 1.26 0.15"
     puts $out "M nr${row}b nfet_01v8 X${row}b $b VSS VSS 1.26 0.15"
-    puts $out "M pw${row} pfet_01v8 WL$row WLB$row VDDP VDDP 3.0 0.15   # 32 access gates and 26 fF of extracted wire"
+    puts $out "M pw${row} pfet_01v8 WL$row WLB$row VDDP VDDP 4.8 0.15   # 90 % within 0.4 ns at sf_cold into the extracted row and its strap"
     puts $out "M nw${row} nfet_01v8 WL$row WLB$row VSS VSS 3.5 0.15   # drops the wordline and its 26 fF of extracted wire as ISO_B rises"
     puts $out "M nc${row} nfet_01v8 WL$row CLAMP VSS VSS 0.84 0.15   # gate from VDD, holds WL below 0.1 V while VDDP ramps"
 }

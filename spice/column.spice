@@ -25,7 +25,8 @@ xslice BL BLB PRE_B ISO_B SAE WEN D C0 C1 C2 C3 HALF Q QB VDDP VSS colslice
 xreplica RBL RWL PRE_B VDDP VSS replica
 
 * WIRE LOAD
-* The bitline wiring of sixteen extracted bit cells (0.585 fF each, Magic's typical values like the cells'
-* own), so that RBL and BL keep their ratio at every corner.
-cwire_rbl RBL VSS 9.36f
+* The drawn column carries its own bitline and RWL wiring. The control's detector and RWL driver sit at the
+* column's foot, about 5 um of metal 2 away, estimated.
+cwire_rbl RBL VSS {1e-15*cvpp_cor}
+cwire_rwl RWL VSS {1e-15*cvpp_cor}
 .ends replica_column

@@ -102,11 +102,13 @@ $(MERGED): layout build/netlist/colslice.spice scripts/merge_fingers.tcl
 	signoff extract signoff/colslice.toml colslice
 	tclsh scripts/merge_fingers.tcl build/extracted/colslice.spice $@
 
-# The corner of the array on the slice tile: the two lowest rows of columns 0 and 1 over the slice's precharge.
+# The corner of the array on the slice tile (the two lowest rows of columns 0 and 1 over the slice's precharge),
+# and the whole bank.
 layout-png: layout
 	$(PYTHON_EXE) scripts/slice_png.py build/layout/colslice.gds doc/colslice.png
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/bitcell.gds doc/bitcell.png 900
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/columns.gds doc/array_corner.png 640 -0.5 52.5 10.5 63.5
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/bank.gds doc/bank.png 600
 
 # The datasheet's plots from the last signoff run of the macro: trim curve, read waveform, access and decision.
 datasheet-plots:

@@ -457,3 +457,142 @@ plan once more.
      - Each was run once on the final netlists, and the results are in the
        design notes, failures too.
      - the make targets named
+
+Review of the bank plan
+-----------------------
+
+Once the bit cell and the array were drawn on the slice tile, the plan for the blocks at the array's pitch
+(row decoder, replica column, output latch row) and their assembly as the bank was reviewed by one reviewer
+with the specification, the plan, the device lists and the drawn cells' scripts. The numbers follow the plan's
+own review table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - The levels gave RBL only the wire of sixteen cells. With the replica
+       column at the array's far edge, its route to the detector below the
+       decoder is at least 83 um, 13 to 19 fF, which nearly doubles RBL and
+       breaks the ratio of RBL to BL that the control was timed with. The
+       bank holds no control, so its own check would pass.
+     - serious
+     - The replica column sits between the decoder and the array, with its
+       foot beside the slice tile, and the route from the foot to the
+       detector (about 5 um) is estimated in the replica level.
+     - access testbench (RBL, BL, RWL and WL loads and their ratio);
+       ``sae_split`` at 100 to 400 mV on the macro
+   * - 25
+     - A dummy row across the array for RWL adds about 37 fF and a row of
+       devices that no level holds, so the trip moves late, read power rises
+       and the bank fails LVS.
+     - serious
+     - RWL is a vertical line inside the column with the 32 gates of the
+       replica's device list and no dummy row. The drawn line still adds
+       about 15 fF, so the control's RWL driver went from inv_4 to inv_8.
+     - LVS of the bank; ``replica_split``, ``sae_split`` and power rows
+   * - 26
+     - A replica row of RWL to RBL on the leaf alone misses the detector's
+       load, passes an RBL two to three times too heavy and never fails a
+       light one.
+     - moderate
+     - The replica row is the bitline split of one extracted cell on an
+       extracted column with the slice, at the moment RBL, loaded with the
+       detector stage, trips the detector: 100 to 400 mV at ss_hot and
+       fs_hot, printed at every corner.
+     - ``replica_split`` and ``replica_split_corners`` in
+       signoff/bank.toml
+   * - 27
+     - With layouts for the three leaves alone, the bit cell stays a
+       schematic without wordline wire, so the wordline row would drive
+       about 16 fF instead of about 42 fF and pass.
+     - moderate
+     - signoff/bank.toml lists the bit cell and the slice with their layouts,
+       and the wordline testbench loads the decoder with a row of sixteen
+       extracted cells.
+     - ``wordline_rise`` in signoff/bank.toml
+   * - 28
+     - Q and QB dropped straight down on metal 2 would land on the code lines
+       C0 and C3, which run on metal 2 at nearly the same x.
+     - moderate
+     - Q and QB come down on metal 4 and step on metal 3 to free tracks
+       beside the isolation cells. C0 to C3 and D pass straight through the
+       row on their own tracks, drawn by the bank script.
+     - DRC and LVS of the bank
+   * - 29
+     - The kit's cells do not tile at 5.0 um, so the gaps between columns
+       leave n-wells apart and the rails open in every row.
+     - minor
+     - Each latch fills its n-well, rails and implants to its edges and has a
+       tap in each of its three rows.
+     - DRC and LVS of ``doutlatch`` and the bank
+
+Review of the drawn array
+-------------------------
+
+After the array was drawn on the slice tile, the project as built was reviewed once more, with a chip-level
+testbench written from the datasheet alone and a fresh clone run as a new user would.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A write with an unknown ADDR changed no word and printed nothing in
+       the model, and a cycle with an unknown WE ran as a read, so a chip
+       simulation did not see an X driven into the macro.
+     - moderate
+     - An unknown CE, WE or ADDR at an edge that the model samples prints a
+       warning and makes every word that the cycle could have written, or
+       DOUT for a read, unknown. An unknown SLEEP or CAL prints a warning,
+       and an unknown SLEEP leaves READY unknown until SLEEP falls.
+     - logic testbench cases ``unknown_write_address``,
+       ``unknown_write_enable``, ``unknown_cycle_enable``,
+       ``unknown_read_address``, ``unknown_data_bits``, ``unknown_sleep``
+       and ``unknown_cal``
+   * - 2
+     - ``make search-transistors``, ``flow-check`` and ``noise`` were not run
+       again after the DOUT gates moved and the wordline drivers grew.
+     - moderate
+     - Each was run once on the final netlists, and the README records the
+       results.
+     - the make targets named
+   * - 3
+     - CI used 3.6 of 8 cores on average, because the memory of a whole-macro
+       run capped the jobs at four, and the machine's memory peaked at 21.3
+       of 23.5 GB.
+     - moderate
+     - The wall time, the job count and the peak memory of the run are in
+       the README, and the path to 30 minutes stays open.
+     - CI wall time and peak memory in the README
+   * - 4
+     - ``make``, the README's main command, exited with status 2 on a fresh
+       clone after 10 min 45 s of correct runs, because the read bitline row,
+       out of reach and listed as open, made ``signoff sim`` fail.
+     - moderate
+     - The default target runs the macro's rows through ``signoff run
+       --only spec``, whose verdict counts the open items: SIGNOFF PARTIAL
+       (status 0) when every miss is listed, SIGNOFF FAIL (status 1)
+       otherwise.
+     - ``tests/make.test`` (the default target's commands)
+   * - 5
+     - At sf_cold the bitline fell to 1.7 % of the supply in a read, because
+       the wordline stays up 690 ps after sense enable while a bitline
+       reaches half supply in 195 ps. The drawn decoder is where the
+       wordline's fall is set.
+     - moderate
+     - The row stays out of reach after three attempts. The bank's wordline
+       testbench prints the fall from WLEN to 10 % at the far end of the
+       row, the lever of that row.
+     - ``wordline.fall_ns`` in signoff/bank.toml; ``read_bitline`` in
+       signoff/pending

@@ -83,7 +83,7 @@ device wlen_run_up pfet_01v8 WLEN_B RUN VDDP VDDP 1 1
 device wlen_hold_up pfet_01v8 WLEN_B TRIPW VDDP VDDP 1 1
 device wlen_replica_up pfet_01v8 WLEN_B RBL WLEN_X3 VDDP 4 1 "wide against the stack, so WLEN_B rises early on the replica bitline"
 device wlen_write_up pfet_01v8 WLEN_X3 WR VDDP VDDP 4 1
-driver wlen WLEN_B WLEN 8 2 8 2 "sixteen row gates and the decoder's 30 fF of drawn line, falling as fast as it rises"
+driver wlen WLEN_B WLEN 8 2 4 1 "sixteen row gates and 20 fF of wire"
 
 puts $out "\n# REPLICA WORDLINE"
 puts $out "# As many stages from RUN as WLEN and the row decoder, so RWL does not rise ahead of the array wordline."

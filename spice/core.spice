@@ -55,10 +55,9 @@ xdout15 q15 qb15 iso CAL_BUSY DOUT15 CAL_DOUT15 VPWR VSS doutlatch
 * WIRE LOAD
 * VDDP route and the n-wells of the periphery, estimated.
 cwire_vddp VDDP VSS 300f
-* The drawn decoder and latch row carry the clamp, isolation and CAL_BUSY lines along their length.
-* What is left is the route from the sequencer and the controller to their edges, about 15 to 20 um.
-cwire_clamp clamp VSS {3e-15*cvpp_cor}
-cwire_iso iso VSS {4e-15*cvpp_cor}
-cwire_cal_busy CAL_BUSY VSS {4e-15*cvpp_cor}
+* Clamp line along the decoder, isolation and CAL_BUSY lines along the output latches.
+cwire_clamp clamp VSS {10e-15*cvpp_cor}
+cwire_iso iso VSS {10e-15*cvpp_cor}
+cwire_cal_busy CAL_BUSY VSS {10e-15*cvpp_cor}
 cwire_rst_b rst_b VSS {5e-15*cvpp_cor}
 .ends core

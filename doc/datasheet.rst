@@ -101,8 +101,8 @@ Pins
 Timing
 ------
 
-Every figure below is on transistors with the extracted slice in all sixteen columns and the extracted bit cell
-in all 256 places, from the signoff run named under Results.
+Every figure below is on transistors with the extracted slice in all sixteen columns, the extracted bit cell in
+all 256 places and the extracted replica column, from the signoff run named under Results.
 
 .. list-table::
    :header-rows: 1
@@ -147,6 +147,17 @@ bitline of every column from the precharge level, fires the sixteen amplifiers f
 tracks the cell current, and returns to precharge on its own, so the cycle does not depend on the clock's duty.
 DOUT changes once per read and holds its value until the next read, through writes, idle cycles and
 power-down. Inputs that change while CLK is high do not disturb a running cycle.
+
+Simulation model
+----------------
+
+``rtl/bazot_model.sv`` is a real-number model with the macro's pins for chip simulation. It contains the trim
+controller's own RTL and gives DOUT after the access time of the corner that its parameters come from. An
+unknown CE, WE or ADDR at an edge where the macro could start a cycle prints a warning and makes unknown every
+word that the cycle could have written (all sixteen for an unknown address in a write), and DOUT after the
+access time if the cycle could have been a read. Unknown DIN bits are stored as unknown bits. An unknown SLEEP
+or CAL at an edge with READY high prints a warning, and an unknown SLEEP leaves READY unknown until SLEEP is
+driven low.
 
 Power-down
 ----------

@@ -771,6 +771,111 @@ carries no wire. It keeps 54 mV above its minimum at fs_hot.
   1.9 and 2.6 fF a slice). The estimate now covers only the route from the
   control block to the tile's edge, about 25 um of metal 3 (5 fF).
 
+Drawn bank
+----------
+
+The row decoder, the replica column and the output latch row are drawn in
+the bank's own frame, whose origin is the slice tile's lower-left corner, so
+``layout/bank.tcl`` places each at the origin, draws the code lines and D
+through the latch row, joins the replica's precharge gate to the tile's
+``PRE_B`` line and labels the ports. signoff/bank.toml checks the three
+leaves, the bit cell, the slice and the bank for DRC and LVS, and runs one row
+on each leaf at the five corners with extracted bit cells and slice.
+
+- **Row decoder** (``layout/rowdec.tcl``, x -29.95 to -5 with its straps to
+  x = 0). Painted devices, one row NAND3, driver and clamp per 2.54 um row,
+  mirrored in pairs like the array. The NAND's NMOS stack keeps its 1.26 um
+  gates along the row, because fingers of that width do not fit under the
+  row's well and a folded stack would leave its inner nodes apart. The
+  predecoders and address inverters sit in five rows below the array. The
+  driver's output runs on metal 3 across the replica column into the array's
+  strap.
+- **Replica column** (``layout/replica.tcl``, x -5 to 0). Each replica cell
+  is a flattened copy of the bit cell with the pull-ups, the well and the BLB
+  pull-down erased, so RBL keeps the bit cell's junction (0.111 um2 a cell)
+  and neighbours. RBL carries 0.560 fF of wire a cell against 0.585 fF on a
+  bitline, because the BLB node that a bitline couples to is gone. The old VDD
+  strap track carries RWL, with a poly contact in every cell, and the
+  precharge PMOS sits at the foot in a VDDP well that joins the tile's.
+- **Output latch row** (``layout/doutlatch.tcl``, 5.0 x 8.64 um a latch).
+  Three flipped rows of kit cells with a tap in each. Magic 8.3.629 kept only
+  the first rectangle of an implant drawn as a multi-rectangle mask hint, and
+  which layer lost its rectangles changed between runs, so each edge gap is a
+  small cell of one rectangle per layer.
+
+The drawn RWL line added 15 fF to the 16 fF that the control was timed with
+(the access testbench's probes: RWL 31.0 to 32.4 fF, WL 37.1 to 38.8 fF), which
+fired the trip later and raised the split at ``SAE``. The control's RWL driver
+went from inv_4 to inv_8 with an inv_2 ahead of it. The ratio of RBL to BL
+stayed at 0.70 to 0.73 (0.68 to 0.71 timed), so no further retiming was needed.
+
+The first cut of the decoder kept the schematic's 3.0 um driver PMOS and missed
+the wordline row at ss_hot (0.453 ns) and sf_cold (0.466 ns), and already missed
+it as a schematic with extracted bit cells (0.419 and 0.413 ns). The extracted
+row of cells is 38.5 fF, about 2.3 fF of strap and the driver's own junctions.
+Moving the NAND PMOS beside the driver cut WLEN's wire from 42.9 to 29.5 fF
+(0.483 to 0.466 ns at sf_cold). The driver PMOS went to 4.8 um in eight fingers
+(4.2 um gave 0.358 and 0.335 ns as a schematic, 4.8 um 0.341 and 0.313 ns),
+and the row now reads 0.379 ns at ss_hot. A wider driver NMOS (5.0 um) did not
+help the fall (0.153 against 0.160 ns at tt), which the NAND's WLEN pull-up sets.
+
+Bank in the macro
+-----------------
+
+With all three leaves extracted in every macro testbench, the power testbench
+at tt read 1.054 mW against the 1.0 mW row (signoff sim, control of commit
+4c44695, layout keys of commit 17a3566). A copy of the power testbench with a
+0 V source in each block's supply (not kept) gave the split below in uW,
+against the run on commit 486a39a.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - 486a39a
+     - all three extracted
+   * - Column slices
+     - 480.7
+     - 492.4
+   * - Control
+     - 329.1
+     - 353.6
+   * - Output latches with their loads
+     - 92.7
+     - 136.6
+   * - Row decoder
+     - 24.1
+     - 52.2
+   * - Replica column
+     - 11.0
+     - 13.8
+   * - Total with sequencer and trim controller
+     - 943.0
+     - 1053.8
+
+The output latch alone, in the bank's testbench, draws 246 fJ over its three
+events extracted against 163 fJ as a schematic. Its 19.8 fF of wiring includes
+the kit cells' own internal wiring, which their SPICE models leave out. The
+decoder's predecode lines carry 13.5 to 18.8 fF each and WLEN 29.5 fF, and the
+power testbench flips all four address bits on every read. Two attempts went at
+the bitline swing, which is where the control's timing can act:
+
+- The RWL driver above (inv_8) brought the trip earlier. Access at tt went
+  from 1.945 to 1.903 ns and the split at ``SAE`` at fs_hot from 234 to
+  201 mV, and the power testbench then gave the 1.054 mW above.
+- WLEN's pull-down at 8 um (it was 4 um) made WLEN fall as fast as it rises
+  into its 30 fF of drawn line. The lowest bitline at tt rose from 21.3 to
+  27.1 % of the supply and the power fell by 7.6 uW to 1.046 mW.
+
+In the access testbench at tt the isolation switches open at 50.98 ns with
+the bitline at 1.08 V, and the cell then drives the bare 21 fF bitline down to
+0.51 V before the wordline falls 0.2 ns later. Even a wordline that fell the
+moment the switches open would save at most about 35 uW there, short of the
+54 uW needed. The macro testbenches therefore simulate the extracted replica
+column, which sets the timing, and keep the decoder and the output latches as
+schematics with the WLEN pull-down at 4 um, which gives 0.971 mW (commit
+4c44695). The open item ``macro_extraction`` in signoff/pending holds this.
+
 Drawn schematics
 ----------------
 
@@ -845,6 +950,19 @@ Trim controller
   which gave 0.996 mW. The rest of the rise is the clock gate and the control's
   ACCEPT latch, both clocked in every cycle. The gates have since moved beside
   the output latches (see Read energy).
+
+- A chip-level testbench written from the datasheet alone passed its 71
+  checks against the model, but a write with an unknown ADDR changed no word
+  and printed nothing, and a cycle with an unknown WE ran as a read, because
+  Verilog drops a write to an unknown index and takes an unknown condition as
+  false. Fix: the model tests CE, WE and ADDR for unknown bits at every edge
+  that it could accept, prints a warning, and makes unknown every word that
+  the cycle could have written, or DOUT after the access time for a read. An
+  unknown SLEEP or CAL is reported as well, and an unknown SLEEP leaves READY
+  unknown until SLEEP falls. The model counts its warnings, so the logic
+  testbench's seven cases of unknown inputs check the count as well as the
+  data. With the model of commit a608ebe six of those cases fail (the case of
+  unknown DIN bits passed already).
 
 Read energy
 -----------

@@ -96,6 +96,28 @@ extracted cell. Every macro testbench simulates the extracted cell in all 256 pl
 
 ![Corner of the array on the slice tile](doc/array_corner.png)
 
+## Bank
+
+The row decoder, the replica column and the output latch row are drawn at the array's pitch and assembled with
+the array on the slice tile as the bank (110 um x 107.5 um), each leaf by its own Magic script in the bank's
+frame and the bank by `layout/bank.tcl`:
+
+| Leaf | Script | Size (um) | Content |
+|---|---|---|---|
+| Row decoder | `layout/rowdec.tcl` | 24.95 x 54.0 | a row NAND3, wordline driver and clamp per 2.54 um row, mirrored in pairs, the predecoders and address inverters below, and the wordline straps across the replica column |
+| Replica column | `layout/replica.tcl` | 5.0 x 47.2 | sixteen cells drawn from the bit cell's own drawing (six discharging RBL, ten idle), RWL on a line inside the column with its 32 gates, the precharge PMOS and dummy gates at its foot |
+| Output latch row | `layout/doutlatch.tcl` | 80.0 x 8.64 | sixteen latches of kit cells at 5.0 um in three rows, with the gaps filled and a tap in each row, and the code lines and D passing through |
+
+signoff/bank.toml checks the three leaves, the bit cell, the slice and the bank for DRC (the PDK's KLayout deck
+and Magic's full rules) and LVS, and holds one row on each leaf at the five corners, with the leaves, the bit
+cells and the slice extracted: the wordline from WLEN to 90 % at the far end of a row of sixteen cells, the
+bitline split when the replica bitline trips the control's detector, and the output latch from its input to
+DOUT. The macro's testbenches simulate the extracted replica column. The decoder and the output latches stay
+schematics there, because with their extracted wiring the read power row reads 1.054 mW (design notes, Bank in
+the macro), and that item is open in `signoff/pending`.
+
+![The bank: decoder and replica column on the left, array over the slice tile, output latches at the bottom](doc/bank.png)
+
 ## Results
 
 Corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 105 C, high R and C), ff_hot (1.98 V, 105 C, low R and C),
@@ -211,12 +233,16 @@ PDK's capacitance corner, and the extracted wiring keeps Magic's typical values.
 ## Building and testing
 
 ```
-make          # netlists the schematics, then runs the march and access testbenches at tt
-make layout   # draws the column slice, the bit cell, the array and both tiles into build/layout/
+make          # netlists, draws and runs the flow, then every row of the macro at every corner
+make layout   # draws the slice, the bit cell, the array, the bank's leaves and the bank into build/layout/
 make flow     # takes the trim controller through the OpenROAD flow into build/flow/
 make test     # netlists, draws and runs the flow, checks the generated files, runs the Tcl tests, then
               # signoff on each configuration in signoff/
 ```
+
+`make` runs `signoff run --only spec` on the macro, about 40 minutes on 8 cores. Its status is signoff's
+verdict: 0 with SIGNOFF PARTIAL when every row that misses is an open item of `signoff/pending` (today the trim
+step and the read bitline rows), and 1 with SIGNOFF FAIL on any other miss, a crash or a missing file.
 
 `make test` is what CI runs (`.ci/run`). It needs these tools on the machine:
 
@@ -228,17 +254,18 @@ make test     # netlists, draws and runs the flow, checks the generated files, r
 - OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys (read_slang built in), and Icarus Verilog 13
   for the logic testbench, the reset test and the model. `make datasheet-plots` also needs gnuplot.
 
-signoff/bazot.toml judges the macro, with the extracted slice in every testbench and the trim controller's gate
-netlist in the leakage and power testbenches, and signoff/colslice.toml the
+signoff/bazot.toml judges the macro, with the extracted slice, bit cell and replica column in every testbench and
+the trim controller's gate netlist in the leakage and power testbenches, signoff/bank.toml the bank's leaves and
+their assembly, and signoff/colslice.toml the
 drawn slice alone: DRC in the PDK's KLayout deck and Magic's full rules, LVS with netgen, extraction, and the
 decision from a 50 mV split with the bitlines driven through a source impedance. signoff/bitcell.toml judges the
 drawn bit cell with the same checks, the array and the array on the slice tile for DRC and LVS, and the cell's
 read margin and write trip with 30 mismatch samples at every corner on its extraction.
 
-`make test` runs the three configurations side by side. The macro's takes its number of jobs from the memory
+`make test` runs the four configurations side by side. The macro's takes its number of jobs from the memory
 and the cores (`JOBS=N` sets it), because a whole-macro run holds about 3.5 GB and the leakage and power runs
 about 7.0 GB each with the trim controller's gate netlist, and both of those can run at once. On the 24 GB
-machines here that gives four jobs. The slice and bit cell configurations share the cores that are left, and
+machines here that gives four jobs. The slice, bit cell and bank configurations share the cores that are left, and
 they and the flow of the trim controller run while the macro's configuration waits for that flow.
 
 `.ci/run` in a fresh clone of commit 5e315c1 took 2,435 s (40.6 min) on 8 cores: about 3 minutes for the

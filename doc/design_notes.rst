@@ -876,6 +876,46 @@ column, which sets the timing, and keep the decoder and the output latches as
 schematics with the WLEN pull-down at 4 um, which gives 0.971 mW (commit
 4c44695). The open item ``macro_extraction`` in signoff/pending holds this.
 
+The rows moved as below between the run of ``.ci/run`` on commit a608ebe (the
+circuits of commit 5e315c1) and the run on commit 9e3c6c2, with the extracted
+replica column, the RWL driver at inv_8 and the 4.8 um wordline driver PMOS
+in the decoder's schematic. Figures are given at tt, ss_hot, ff_hot, fs_hot
+and sf_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - a608ebe
+     - 9e3c6c2
+   * - Read access (ns)
+     - 1.70, 2.62, 1.29, 2.23, 2.29
+     - 1.73, 2.62, 1.32, 2.21, 2.32
+   * - Latch split at ``SAE`` (mV)
+     - 207, 204, 202, 154, 221
+     - 321, 293, 334, 236, 325
+   * - Lowest bitline in a read (%)
+     - 41.7, 50.8, 48.5, 60.6, 1.7
+     - 26.2, 42.9, 30.9, 51.0, -3.0
+   * - First correct read after wake (ns)
+     - 14.7, 16.9, 13.9, 16.2, 17.0
+     - 14.6, 16.8, 14.1, 16.2, 17.0
+   * - Model access against transistors (%)
+     - -4.84, -5.56, -3.36, -5.35, -5.45
+     - -6.15, -5.81, -4.88, -5.73, -5.64
+   * - Read power at tt (mW)
+     - 0.942
+     - 0.971
+   * - RBL load (fF)
+     - 14.6, 15.1, 14.1, 15.4, 14.0
+     - 15.2, 15.9, 14.7, 16.0, 14.7
+
+The split at ``SAE`` grew because the drawn RWL still rises later than the
+16 fF line that the control was timed with, while the wordline driver now
+rises faster. The bitlines then fall further in a read, and read power rose
+by 29 uW (the split by block was not run again). Leakage (0.337 uA), the decision, the trim rows, the
+march, the firings and power-down during a cycle did not move.
+
 Drawn schematics
 ----------------
 
@@ -1388,3 +1428,13 @@ The runs below were made once, outside CI, with the make target named.
   0.55, 2.12 and 5.03 ns before it. The edge 0.1 ns before ``READY`` is the
   worst phase, as the wake testbench assumes. VDDP at wake stayed at or
   below 35 mV.
+- ``make search-transistors`` on commit 4c44695, with the extracted replica
+  column and the RWL driver at inv_8: both mismatch samples fired 1000,
+  0100, 0110 and 0111 with HALF high, decided 0, 1, 1 and 1 and left 0111,
+  where the decision with HALF high changes. The run of commit 309e300 had
+  left 1000 and 1001. Neither run reached 0000 or 1111, so the end check has
+  not run on transistors.
+- ``make flow-check`` on the flow of commit a608ebe, whose controller has not
+  changed since: no wrong bit after reset, shifts and loads.
+- ``make noise`` on the slice of commit a608ebe, unchanged since: 0.932 mV rms
+  of input noise (0.93 mV on commit 309e300).

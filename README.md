@@ -353,13 +353,13 @@ Longer runs stay out of CI and are make targets:
 |---|---|
 | `rtl/` | The trim controller `bazot_trim` and the real-number model `bazot_model` (SystemVerilog) |
 | `flow/` | The OpenROAD flow of the trim controller: configuration, constraints, retiming and the SPICE writer |
-| `layout/` | The Magic scripts of the column slice and its tile, the bit cell, and the array with the array on the slice tile, and their drawing procedures (`draw.tcl`) |
+| `layout/` | The Magic scripts of the column slice and its tile, the bit cell, the array with the array on the slice tile, the row decoder, the replica column, the output latch row and the bank, and their drawing procedures (`draw.tcl`) |
 | `cells/` | Leaf cells as xschem schematics (`NAME.sch`): `bitcell` and `colslice` are drawn schematics, the others are typed out from device lists (`NAME.cell`) |
-| `spice/` | Levels above the leaf cells: column, replica column and the slice tile (hand-written), array, core, macro, and the drawn array alone and on the slice tile (typed out by `scripts/levels.tcl`) |
-| `benches/` | ngspice testbenches (the whole-macro decks are typed out by `scripts/benches.tcl`), the Icarus testbenches of the logic, reset and model benches, the command benches, and the configurations that run outside CI (`crossings.toml`, `search.toml`, `noise.toml`) |
+| `spice/` | Levels above the leaf cells: column, replica column and the slice tile (hand-written), array, core, macro, the drawn array alone and on the slice tile, and the bank (typed out by `scripts/levels.tcl`) |
+| `benches/` | ngspice testbenches (the whole-macro decks are typed out by `scripts/benches.tcl`, and the bank's leaves have `wordline.sp`, `replica.sp` and `doutlatch.sp`), the Icarus testbenches of the logic, reset and model benches, the command benches, and the configurations that run outside CI (`crossings.toml`, `search.toml`, `noise.toml`) |
 | `scripts/` | Tcl: schematic, netlist and deck generators, the offset measurement and trim search (`offset.tcl`), the model bench's fit (`model.tcl`), the Icarus runner (`icarus.tcl`), the flow figures (`flowfigures.tcl`), the transistor search check (`search.tcl`), the merge of the extracted slice's fingers (`merge_fingers.tcl`) and the datasheet plots; Python: the pictures of the layout (`slice_png.py`, `layout_png.py`) |
 | `tests/` | Tcl tests (`tests/all.tcl`), their inputs (`tests/cases/`) and the planted faults (`tests/faults/`) |
-| `signoff/` | The signoff configuration, the copy of the locked limits and the open items |
+| `signoff/` | The signoff configurations (the macro, the bank, the bit cell and the slice), the copies of the locked limits and the open items |
 | `doc/` | Datasheet with its plots, design review, design notes, the records of attempts on rows out of reach (`doc/attempts/`) and the picture of the slice |
 
 `bitcell` and `colslice` are drawn schematics with wires, with the reason for each size written beside its

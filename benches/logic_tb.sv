@@ -513,28 +513,19 @@ module logic_tb;
         end
     endtask
 
-    task automatic case_unknown_write_address;
-        string name = "unknown_write_address";
+    // One cycle with an unknown input: one warning, the words that it could have written unknown, and DOUT
+    // unknown if it could have been a read.
+    task automatic case_unknown_cycle(input string name, input logic ce, input logic we, input logic [3:0] address,
+            input logic [15:0] unknown_words, input bit could_read);
         int earlier;
         begin_case(name);
         fill_words();
         earlier = dut.warnings;
-        cycle_with(1'b1, 1'b1, 4'b01x0, 16'h1234);
+        cycle_with(ce, we, address, 16'h1234);
+        if (could_read && DOUT !== 16'hxxxx)
+            fail(name, $sformatf("DOUT %h after a cycle that could have been a read", DOUT));
         check_warnings(name, earlier, 1);
-        check_words(name, 16'hffff);
-        end_case(name);
-    endtask
-
-    task automatic case_unknown_write_enable;
-        string name = "unknown_write_enable";
-        int earlier;
-        begin_case(name);
-        fill_words();
-        earlier = dut.warnings;
-        cycle_with(1'b1, 1'bx, 4'd5, ~stored[5]);
-        if (DOUT !== 16'hxxxx) fail(name, $sformatf("DOUT %h after a cycle that could have been a read", DOUT));
-        check_warnings(name, earlier, 1);
-        check_words(name, 16'h0020);
+        check_words(name, unknown_words);
         end_case(name);
     endtask
 
@@ -552,19 +543,6 @@ module logic_tb;
         if (DOUT !== 16'hxxxx) fail(name, $sformatf("DOUT %h after a cycle that could have been a read", DOUT));
         check_warnings(name, earlier, 2);
         check_words(name, 16'h0080);
-        end_case(name);
-    endtask
-
-    task automatic case_unknown_read_address;
-        string name = "unknown_read_address";
-        int earlier;
-        begin_case(name);
-        fill_words();
-        earlier = dut.warnings;
-        cycle_with(1'b1, 1'b0, 4'bx011, 16'h0000);
-        if (DOUT !== 16'hxxxx) fail(name, $sformatf("DOUT %h after a read of an unknown address", DOUT));
-        check_warnings(name, earlier, 1);
-        check_words(name, 16'h0000);
         end_case(name);
     endtask
 
@@ -630,10 +608,10 @@ module logic_tb;
         case_busy();
         case_firing_codes();
         case_unknown_data_bits();
-        case_unknown_write_address();
-        case_unknown_write_enable();
+        case_unknown_cycle("unknown_write_address", 1'b1, 1'b1, 4'b01x0, 16'hffff, 0);
+        case_unknown_cycle("unknown_write_enable", 1'b1, 1'bx, 4'd5, 16'h0020, 1);
         case_unknown_cycle_enable();
-        case_unknown_read_address();
+        case_unknown_cycle("unknown_read_address", 1'b1, 1'b0, 4'bx011, 16'h0000, 1);
         case_unknown_sleep();
         case_unknown_cal();
         $display("done");

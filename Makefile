@@ -80,7 +80,7 @@ check-generated:
 	for deck in $(DECKS); do diff -q benches/$$deck.sp build/generated/benches/$$deck.sp || exit 1; done
 
 # LAYOUT
-# Magic draws every leaf and assembly in about a minute, so the layout is always redrawn. Each assembly places
+# Magic draws every leaf and assembly in about ten seconds, so the layout is always redrawn. Each assembly places
 # its parts as written, so the slice comes before the array and the leaves before the bank.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := colslice colslice_tile bitcell bitarray columns rowdec replica doutlatch doutlatch_row bank

@@ -4,7 +4,7 @@ CELLS := $(DRAWN) $(TYPED)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LEVELS := spice/array.spice spice/core.spice spice/macro.spice spice/bitarray.spice spice/columns.spice spice/bank.spice
-DECKS := march access wake leakage power sleepcut firing search
+DECKS := march access wake wake_edge leakage power sleepcut firing search
 CONFIG := signoff/bazot.toml
 CORNER ?= tt
 MERGED := build/extracted/colslice_merged.spice

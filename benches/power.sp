@@ -81,7 +81,8 @@ xmacro clk ce we a0 a1 a2 a3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 d
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 sleep reset_n ready cal cal_busy cal_fail code_shift code_load code_si code_so vpwr 0 bazot
 
 * OUTPUT LOADS
-* Each DOUT drives a flip-flop D pin and 10 fF of route.
+* Each DOUT drives a flip-flop D pin and 10 fF of route, and READY a buffer.
+xload_ready ready 0 0 vdrive vdrive ready_load sky130_fd_sc_hd__buf_2
 xload0 0 dout0 0 0 vdrive vdrive load_q0 sky130_fd_sc_hd__dfxtp_1
 cload0 dout0 0 10f
 xload1 0 dout1 0 0 vdrive vdrive load_q1 sky130_fd_sc_hd__dfxtp_1

@@ -14,23 +14,19 @@ BAZOT wake: first correct read after power-down, VDDP and bitlines from 0 V
 * The supply node is not named vdd: ngspice 45 replaces such a node on the core's long instance line.
 vdd vpwr 0 pwl(0 0 2n {vdd})
 vdrive vdrive 0 pwl(0 0 2n {vdd})
-.param wake_time=81.0n
-* How long before READY the ignored clock edge comes; negative puts the edge after READY.
+* How long before READY the moved clock edge comes at the pins; negative puts it after READY.
 .param edge_lead=0.1n
+.param edge_at=90.0n
 vlead lead 0 {edge_lead}
 
 * INPUT DRIVERS
-vsource_clk source_clk 0 pulse(0 {vdd} 0n 0.1n 0.1n 4.9n 10n)
-xdrive_clk source_clk 0 0 vdrive vdrive clk sky130_fd_sc_hd__buf_2
-vsource_ce source_ce 0 pwl(0 0 15n 0 15.1n {vdd} 45n {vdd} 45.1n 0 85n 0 85.1n {vdd})
-xdrive_ce source_ce 0 0 vdrive vdrive ce sky130_fd_sc_hd__buf_2
 vsource_we source_we 0 pwl(0 0 15n 0 15.1n {vdd} 35n {vdd} 35.1n 0)
 xdrive_we source_we 0 0 vdrive vdrive we sky130_fd_sc_hd__buf_2
 vsource_a0 source_a0 0 pwl(0 0 25n 0 25.1n {vdd} 45n {vdd} 45.1n 0)
 xdrive_a0 source_a0 0 0 vdrive vdrive a0 sky130_fd_sc_hd__buf_2
-vsource_a1 source_a1 0 pwl(0 0 15n 0 15.1n {vdd} 25n {vdd} 25.1n 0 85n 0 85.1n {vdd})
+vsource_a1 source_a1 0 pwl(0 0 15n 0 15.1n {vdd} 25n {vdd} 25.1n 0 45n 0 45.1n {vdd})
 xdrive_a1 source_a1 0 0 vdrive vdrive a1 sky130_fd_sc_hd__buf_2
-vsource_a2 source_a2 0 pwl(0 0 15n 0 15.1n {vdd} 25n {vdd} 25.1n 0 85n 0 85.1n {vdd})
+vsource_a2 source_a2 0 pwl(0 0 15n 0 15.1n {vdd} 25n {vdd} 25.1n 0 45n 0 45.1n {vdd})
 xdrive_a2 source_a2 0 0 vdrive vdrive a2 sky130_fd_sc_hd__buf_2
 vsource_a3 source_a3 0 pwl(0 0 25n 0 25.1n {vdd} 45n {vdd} 45.1n 0)
 xdrive_a3 source_a3 0 0 vdrive vdrive a3 sky130_fd_sc_hd__buf_2
@@ -69,12 +65,22 @@ xdrive_din15 source_din15 0 0 vdrive vdrive din15 sky130_fd_sc_hd__buf_2
 vsource_reset_n source_reset_n 0 pwl(0 0 8n 0 8.1n {vdd})
 xdrive_reset_n source_reset_n 0 0 vdrive vdrive reset_n sky130_fd_sc_hd__buf_2
 
+* CLOCK
+* A 100 MHz clock up to power-down, then from edge_at on
+vsource_clk source_clk 0 pwl(0 0 0n 0 0.1n {vdd} 5n {vdd} 5.1n 0 10n 0 10.1n {vdd} 15n {vdd} 15.1n 0 20n 0 20.1n {vdd} 25n {vdd} 25.1n 0 30n 0 30.1n {vdd} 35n {vdd} 35.1n 0 40n 0 40.1n {vdd} 45n {vdd} 45.1n 0 50n 0 50.1n {vdd} 55n {vdd} 55.1n 0 60n 0 60.1n {vdd} 65n {vdd} 65.1n 0 70n 0 70.1n {vdd} 75n {vdd} 75.1n 0 80n 0 80.1n {vdd} 85n {vdd} 85.1n 0 {edge_at+0n} 0 {edge_at+0.1n} {vdd} {edge_at+5n} {vdd} {edge_at+5.1n} 0 {edge_at+10n} 0 {edge_at+10.1n} {vdd} {edge_at+15n} {vdd} {edge_at+15.1n} 0 {edge_at+20n} 0 {edge_at+20.1n} {vdd} {edge_at+25n} {vdd} {edge_at+25.1n} 0 {edge_at+30n} 0 {edge_at+30.1n} {vdd} {edge_at+35n} {vdd} {edge_at+35.1n} 0)
+xdrive_clk source_clk 0 0 vdrive vdrive clk sky130_fd_sc_hd__buf_2
+
+* CYCLE ENABLE
+vsource_ce source_ce 0 pwl(0 0 15n 0 15.1n {vdd} 45n {vdd} 45.1n 0 55n 0 55.1n {vdd})
+xdrive_ce source_ce 0 0 vdrive vdrive ce sky130_fd_sc_hd__buf_2
+
 * MACRO WITH CODES AT MID TRIM
 xmacro clk ce we a0 a1 a2 a3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 sleep reset_n ready vpwr 0 bazot_fixed
 
 * OUTPUT LOADS
-* Each DOUT drives a flip-flop D pin and 10 fF of route.
+* Each DOUT drives a flip-flop D pin and 10 fF of route, and READY a buffer.
+xload_ready ready 0 0 vdrive vdrive ready_load sky130_fd_sc_hd__buf_2
 xload0 0 dout0 0 0 vdrive vdrive load_q0 sky130_fd_sc_hd__dfxtp_1
 cload0 dout0 0 10f
 xload1 0 dout1 0 0 vdrive vdrive load_q1 sky130_fd_sc_hd__dfxtp_1
@@ -109,8 +115,8 @@ xload15 0 dout15 0 0 vdrive vdrive load_q15 sky130_fd_sc_hd__dfxtp_1
 cload15 dout15 0 10f
 
 * SLEEP
-* High from the fourth cycle, low at wake_time whatever the clock phase.
-vsource_sleep source_sleep 0 pwl(0 0 45n 0 45.1n {vdd} {wake_time} {vdd} {wake_time+100p} 0)
+* High from the fourth cycle, low 3.5 ns after the last edge in power-down
+vsource_sleep source_sleep 0 pwl(0 0 45n 0 45.1n {vdd} 83.5n {vdd} 83.6n 0)
 xdrive_sleep source_sleep 0 0 vdrive vdrive sleep sky130_fd_sc_hd__buf_2
 
 * VDDP AND BITLINES TO 0 V IN POWER-DOWN
@@ -155,29 +161,25 @@ xempty33 xmacro.xcore.xarray.blb15 empty 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 
 .control
 save v(vpwr) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4)
 save v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10)
-save v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(sleep)
-save v(ready) v(xmacro.xcore.vddp) v(lead)
+save v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(clk)
+save v(sleep) v(ready) v(xmacro.xcore.vddp) v(lead)
 * The first run stops once READY has risen.
 tran 0.2n 100n
 meas tran supply find v(vpwr) at=20n
 let half = supply / 2
 meas tran sleep_fall when v(sleep)=$&half fall=1 td=70n
 meas tran ready_rise when v(ready)=$&half rise=1 td=70n
-let ready_delay = ready_rise - sleep_fall
-let source_lag = sleep_fall - 81.0e-9
-* Earliest edge whose SLEEP time lies 5 ns after the discharge, so the lead can be swept either way
-let edge = ceil((83.0e-9 + ready_delay) / 10.0e-9) * 10.0e-9
-let moved = edge + v(lead)[0] - ready_delay - source_lag
-set edge_time = $&edge
-alterparam wake_time = $&moved
-* The accepted edge comes one period after the ignored one, so two more periods cover the first read.
+meas tran clock_pin when v(clk)=$&half rise=1 td=79n
+let moved = ready_rise - v(lead)[0] - (clock_pin - 80.0e-9)
+alterparam edge_at = $&moved
+* Three periods after the moved edge cover the read on the edge after it.
 reset
 tran 0.2n 120n
 meas tran supply find v(vpwr) at=20n
 let half = supply / 2
-let edge = $edge_time
 meas tran sleep_fall when v(sleep)=$&half fall=1 td=70n
 meas tran ready_rise when v(ready)=$&half rise=1 td=70n
+meas tran edge_pin when v(clk)=$&half rise=1 td=81n
 meas tran vddp_wake find v(xmacro.xcore.vddp) at=$&sleep_fall
 meas tran turn0 when v(dout0)=$&half cross=1 td=$&sleep_fall
 meas tran turn1 when v(dout1)=$&half cross=1 td=$&sleep_fall
@@ -198,7 +200,7 @@ meas tran turn15 when v(dout15)=$&half cross=1 td=$&sleep_fall
 compose turns values turn0 turn1 turn2 turn3 turn4 turn5 turn6 turn7 turn8 turn9 turn10 turn11 turn12 turn13 turn14 turn15
 let first_read_ns = (vecmax(turns) - sleep_fall) * 1e9
 let ready_ns = (ready_rise - sleep_fall) * 1e9
-let edge_before_ready_ns = (ready_rise - edge) * 1e9
+let edge_before_ready_ns = (ready_rise - edge_pin) * 1e9
 let vddp_at_wake_mv = vddp_wake * 1e3
 print first_read_ns ready_ns edge_before_ready_ns vddp_at_wake_mv
 .endc

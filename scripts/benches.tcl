@@ -131,7 +131,8 @@ proc macro_instance {{level fixed}} {
         append text "xtie 0 0 vpwr vpwr tie_high tie_low sky130_fd_sc_hd__conb_1\n"
     }
     append text "\n* OUTPUT LOADS\n"
-    append text "* Each DOUT drives a flip-flop D pin and 10 fF of route.\n"
+    append text "* Each DOUT drives a flip-flop D pin and 10 fF of route, and READY a buffer.\n"
+    append text "xload_ready ready 0 0 vdrive vdrive ready_load sky130_fd_sc_hd__buf_2\n"
     for {set bit 0} {$bit < 16} {incr bit} {
         append text "xload$bit 0 dout$bit 0 0 vdrive vdrive load_q$bit sky130_fd_sc_hd__dfxtp_1\n"
         append text "cload$bit dout$bit 0 10f\n"
@@ -328,44 +329,71 @@ proc access {} {
 }
 
 # WAKE
-# The first run finds how long READY takes after SLEEP falls. The second moves SLEEP so that a clock edge
-# arrives 0.1 ns before READY rises and is ignored, which is the worst phase of the clock.
-proc wake {} {
+# SLEEP falls 3.5 ns after the clock's last edge in power-down, so READY rises in the low phase that follows
+# at every corner. The first run finds READY. The second moves the next rising edge, and the edges after it,
+# to edge_lead before READY at the pins. Nothing before READY changes, so READY rises exactly where the
+# first run found it. Both decks request a read on every edge from power-down on. The wake deck puts the
+# moved edge 0.1 ns before READY, where it is ignored, which is the worst phase of the clock. The wake_edge
+# deck puts it just after READY and checks its read before the next edge can move DOUT.
+proc wake {name title lead {check_edge 0}} {
     set data 0x3C96
+    set half [expr {$::period / 2}]
     set cycles [list [dict create op write word 6 data $data] [dict create op write word 9 data [expr {$data ^ 0xFFFF}]] \
-        [dict create op read word 9] [dict create op idle sleep 1] [dict create op idle sleep 1] [dict create op idle sleep 1] \
-        [dict create op idle sleep 1]]
+        [dict create op read word 9] [dict create op idle word 6 sleep 1]]
+    for {set index 0} {$index < 3} {incr index} {
+        lappend cycles [dict create op read word 6 sleep 1]
+    }
     for {set index 0} {$index < 6} {incr index} { lappend cycles [dict create op read word 6] }
     set empty_start [expr {[edge_time 4] + 1}]
     set empty_stop [expr {[edge_time 6] - 3}]
-    set text [deck_head "BAZOT wake: first correct read after power-down, VDDP and bitlines from 0 V"]
-    append text ".param wake_time=[expr {[edge_time 6] + 1}]n\n"
-    append text "* How long before READY the ignored clock edge comes; negative puts the edge after READY.\n"
-    append text ".param edge_lead=0.1n\n"
+    set sleep_time [expr {[edge_time 6] + 3.5}]
+    set last_fixed [expr {int([edge_time 6] / $::period)}]
+    set text [deck_head $title]
+    append text "* How long before READY the moved clock edge comes at the pins; negative puts it after READY.\n"
+    append text ".param edge_lead=$lead\n"
+    append text ".param edge_at=[edge_time 7]n\n"
     append text "vlead lead 0 {edge_lead}\n"
-    append text [drivers $cycles SLEEP] [macro_instance]
+    append text [drivers $cycles {CLK SLEEP CE}]
+
+    append text "\n* CLOCK\n"
+    append text "* A 100 MHz clock up to power-down, then from edge_at on\n"
+    set fixed {}
+    for {set index 0} {$index <= $last_fixed} {incr index} {
+        lappend fixed [list [expr {$index * $::period}] 1] [list [expr {$index * $::period + $half}] 0]
+    }
+    set clock [string range [pwl $fixed] 0 end-1]
+    for {set later 0} {$later < 4} {incr later} {
+        set offset [expr {$later * $::period}]
+        append clock " {edge_at+[ns $offset]} 0 {edge_at+[ns [expr {$offset + $::edge}]]} {vdd}"
+        append clock " {edge_at+[ns [expr {$offset + $half}]]} {vdd} {edge_at+[ns [expr {$offset + $half + $::edge}]]} 0"
+    }
+    append text "vsource_clk source_clk 0 $clock)\n"
+    append text "xdrive_clk source_clk 0 0 vdrive vdrive clk sky130_fd_sc_hd__buf_2\n"
+
+    append text "\n* CYCLE ENABLE\n"
+    append text "vsource_ce source_ce 0 [pwl [dict get [waveforms $cycles] CE]]\n"
+    append text "xdrive_ce source_ce 0 0 vdrive vdrive ce sky130_fd_sc_hd__buf_2\n"
+    append text [macro_instance]
+
     append text "\n* SLEEP\n"
-    append text "* High from the fourth cycle, low at wake_time whatever the clock phase.\n"
-    append text "vsource_sleep source_sleep 0 pwl(0 0 [ns [expr {[edge_time 3] - 5}]] 0 [ns [expr {[edge_time 3] - 5 + $::edge}]] {vdd} {wake_time} {vdd} {wake_time+100p} 0)\n"
+    append text "* High from the fourth cycle, low 3.5 ns after the last edge in power-down\n"
+    append text "vsource_sleep source_sleep 0 [pwl [list [list [expr {[edge_time 3] - $half}] 1] [list $sleep_time 0]]]\n"
     append text "xdrive_sleep source_sleep 0 0 vdrive vdrive sleep sky130_fd_sc_hd__buf_2\n"
     append text [discharge $empty_start $empty_stop]
-    append text "\n* CHECKS\n.control\n[save_line "v(sleep) v(ready) v(xmacro.xcore.vddp) v(lead)"]"
+
+    append text "\n* CHECKS\n.control\n[save_line "v(clk) v(sleep) v(ready) v(xmacro.xcore.vddp) v(lead)"]"
     append text "* The first run stops once READY has risen.\n"
     append text "[transient 0.2n [edge_time 8]]"
     set wake_edges "meas tran sleep_fall when v(sleep)=\$&half fall=1 td=[ns [edge_time 5]]\n"
     append wake_edges "meas tran ready_rise when v(ready)=\$&half rise=1 td=[ns [edge_time 5]]\n"
     append text $wake_edges
-    append text "let ready_delay = ready_rise - sleep_fall\n"
-    append text "let source_lag = sleep_fall - [expr {[edge_time 6] + 1}]e-9\n"
-    append text "* Earliest edge whose SLEEP time lies 5 ns after the discharge, so the lead can be swept either way\n"
-    append text "let edge = ceil(([expr {$empty_stop + 6}]e-9 + ready_delay) / [expr {$::period}]e-9) * [expr {$::period}]e-9\n"
-    append text "let moved = edge + v(lead)\[0\] - ready_delay - source_lag\n"
-    append text "set edge_time = \$&edge\n"
-    append text "alterparam wake_time = \$&moved\n"
-    append text "* The accepted edge comes one period after the ignored one, so two more periods cover the first read.\n"
+    append text "meas tran clock_pin when v(clk)=\$&half rise=1 td=[ns [expr {$last_fixed * $::period - 1}]]\n"
+    append text "let moved = ready_rise - v(lead)\[0\] - (clock_pin - [expr {$last_fixed * $::period}]e-9)\n"
+    append text "alterparam edge_at = \$&moved\n"
+    append text "* Three periods after the moved edge cover the read on the edge after it.\n"
     append text "reset\n[transient 0.2n [edge_time 10]]"
-    append text "let edge = \$edge_time\n"
     append text $wake_edges
+    append text "meas tran edge_pin when v(clk)=\$&half rise=1 td=[ns [expr {$last_fixed * $::period + 1}]]\n"
     append text "meas tran vddp_wake find v(xmacro.xcore.vddp) at=\$&sleep_fall\n"
     set names {}
     for {set bit 0} {$bit < 16} {incr bit} {
@@ -375,10 +403,22 @@ proc wake {} {
     append text "compose turns values [join $names]\n"
     append text "let first_read_ns = (vecmax(turns) - sleep_fall) * 1e9\n"
     append text "let ready_ns = (ready_rise - sleep_fall) * 1e9\n"
-    append text "let edge_before_ready_ns = (ready_rise - edge) * 1e9\n"
+    append text "let edge_before_ready_ns = (ready_rise - edge_pin) * 1e9\n"
     append text "let vddp_at_wake_mv = vddp_wake * 1e3\n"
-    append text "print first_read_ns ready_ns edge_before_ready_ns vddp_at_wake_mv\n.endc\n.end\n"
-    write_deck wake $text
+    append text "print first_read_ns ready_ns edge_before_ready_ns vddp_at_wake_mv\n"
+    if {$check_edge} {
+        append text "let check_time = edge_pin + [expr {$::period * 0.8}]e-9\n"
+        set terms {}
+        for {set bit 0} {$bit < 16} {incr bit} {
+            append text "meas tran edge_out$bit find v(dout$bit) at=\$&check_time\n"
+            lappend terms [expr {[bit_of $data $bit] ? "(edge_out$bit lt half)" : "(edge_out$bit gt half)"}]
+        }
+        append text "let wrong_bits = [join $terms { + }]\n"
+        append text "let edge_after_ready_ns = -edge_before_ready_ns\n"
+        append text "print wrong_bits edge_after_ready_ns\n"
+    }
+    append text ".endc\n.end\n"
+    write_deck $name $text
 }
 
 # LEAKAGE
@@ -489,7 +529,8 @@ proc search {} {
 
 march
 access
-wake
+wake wake "BAZOT wake: first correct read after power-down, VDDP and bitlines from 0 V" 0.1n
+wake wake_edge "BAZOT wake edge: the read requested on a clock edge just after READY rises" -0.25n 1
 leakage
 power
 sleepcut

@@ -6,7 +6,6 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LEVELS := spice/array.spice spice/core.spice spice/macro.spice spice/bitarray.spice spice/columns.spice spice/bank.spice
 DECKS := march access wake wake_edge leakage power sleepcut firing search
 CONFIG := signoff/bazot.toml
-CORNER ?= tt
 MERGED := build/extracted/colslice_merged.spice
 
 # JOBS
@@ -162,10 +161,11 @@ $(CONFIGS:%=signoff-%): signoff-%: netlist layout
 signoff-bazot: build/flow/bazot_trim.spice $(MERGED)
 
 # LONGER RUNS, NOT IN CI
-# Wake with the ignored clock edge at several leads before READY; a negative lead puts the edge after READY.
+# Wake with a read requested on every edge and the first edge after power-down at several leads before READY,
+# at every locked corner; a negative lead puts the edge after READY.
 wake-phases: netlist $(MERGED)
-	signoff sim $(CONFIG) wake -j $(JOBS) --corner $(CORNER) --at edge_lead=-2n,-0.5n,-0.1n,0.1n,0.5n,2n,5n \
-	    --out build/signoff/make-wake-phases
+	signoff sim $(CONFIG) wake_edge -j $(JOBS) --corner tt,ss_hot,ff_hot,fs_hot,sf_cold \
+	    --at edge_lead=0.6n,0.3n,0.1n,0n,-0.1n --out build/signoff/make-wake-phases
 
 # Power-down during a cycle at every locked corner; CI runs it at ss_hot.
 sleepcut-corners: netlist $(MERGED)

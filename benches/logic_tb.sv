@@ -5,7 +5,7 @@ module logic_tb;
     localparam real PERIOD = 10.0;
     localparam real STEP = 7.0;
     localparam real T_WAKE = 5.0;
-    localparam real SETUP = 0.2;
+    localparam real SETUP = 0.2;           // ns; longer than the macro's, so the model refuses edges that the trim's sample counts
     localparam int SEARCH_LIMIT = 400;     // cycles; a search takes at most 16 x 5 x 2 and a few
 
     logic        CLK = 1'b0;

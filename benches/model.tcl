@@ -130,7 +130,7 @@ vready ready 0 pwl(0 0 10n 0 10.1n {vdd})
         lappend wordlines wl$bit
     }
     append text "xcontrol clk ce we a0 a1 a2 a3 [join $dins] 0 0 ready rst_b rbl al0 al1 al2 al3\n"
-    append text "+ [join $dqs] pre_b iso_b sae wen wlen rwl busy accepted vddp 0 control\n"
+    append text "+ [join $dqs] pre_b iso_b sae wen wlen rwl busy accepted armed vddp 0 control\n"
     append text "xreplica rbl rwl pre_b vddp 0 replica_column\n"
     append text "xrowdec al0 al1 al2 al3 wlen 0 [join $wordlines] vddp 0 rowdec\n"
 

@@ -15,7 +15,7 @@ BAZOT wake: first correct read after power-down, VDDP and bitlines from 0 V
 vdd vpwr 0 pwl(0 0 2n {vdd})
 vdrive vdrive 0 pwl(0 0 2n {vdd})
 * How long before READY the moved clock edge comes at the pins; negative puts it after READY.
-.param edge_lead=0.1n
+.param edge_lead=0n
 .param edge_at=90.0n
 vlead lead 0 {edge_lead}
 
@@ -71,7 +71,8 @@ vsource_clk source_clk 0 pwl(0 0 0n 0 0.1n {vdd} 5n {vdd} 5.1n 0 10n 0 10.1n {vd
 xdrive_clk source_clk 0 0 vdrive vdrive clk sky130_fd_sc_hd__buf_2
 
 * CYCLE ENABLE
-vsource_ce source_ce 0 pwl(0 0 15n 0 15.1n {vdd} 45n {vdd} 45.1n 0 55n 0 55.1n {vdd})
+* Low on the moved edge, and high half a period before the next one
+vsource_ce source_ce 0 pwl(0 0 15n 0 15.1n {vdd} 45n {vdd} 45.1n 0 {edge_at+5n} 0 {edge_at+5.1n} {vdd})
 xdrive_ce source_ce 0 0 vdrive vdrive ce sky130_fd_sc_hd__buf_2
 
 * MACRO WITH CODES AT MID TRIM

@@ -9,8 +9,8 @@ module bazot_model #(
     parameter real V_SWING_MV     = 900.0,
     parameter real T_OUT_NS       = 0.50,   // output latch into its load
     parameter real STEP_MV        = 7.0,    // trim step
-    parameter real T_WAKE_NS      = 5.0,    // SLEEP low to READY high
-    parameter real READY_SETUP_NS = 0.2     // READY high before an edge that starts a cycle
+    parameter real T_WAKE_NS      = 5.6,    // SLEEP low to READY high
+    parameter real READY_SETUP_NS = 0.0     // READY high before an edge that starts a cycle
 ) (
     input  logic        CLK,
     input  logic        CE,

@@ -332,16 +332,18 @@ proc access {} {
 # SLEEP falls 3.5 ns after the clock's last edge in power-down, so READY rises in the low phase that follows
 # at every corner. The first run finds READY. The second moves the next rising edge, and the edges after it,
 # to edge_lead before READY at the pins. Nothing before READY changes, so READY rises exactly where the
-# first run found it. Both decks request a read on every edge from power-down on. The wake deck puts the
-# moved edge 0.1 ns before READY, where it is ignored, which is the worst phase of the clock. The wake_edge
-# deck puts it just after READY and checks its read before the next edge can move DOUT.
+# first run found it. The wake deck holds CE low on that edge, puts it at READY and requests the read on the
+# next edge, a full period after READY. The control takes every edge after READY and some just before it, so
+# an edge refused at wake comes before READY and this is the worst phase of the clock. The wake_edge deck
+# requests a read on every edge from power-down on, puts the moved edge just after READY and checks its read
+# before the next edge can move DOUT.
 proc wake {name title lead {check_edge 0}} {
     set data 0x3C96
     set half [expr {$::period / 2}]
     set cycles [list [dict create op write word 6 data $data] [dict create op write word 9 data [expr {$data ^ 0xFFFF}]] \
         [dict create op read word 9] [dict create op idle word 6 sleep 1]]
     for {set index 0} {$index < 3} {incr index} {
-        lappend cycles [dict create op read word 6 sleep 1]
+        lappend cycles [dict create op [expr {$check_edge ? "read" : "idle"}] word 6 sleep 1]
     }
     for {set index 0} {$index < 6} {incr index} { lappend cycles [dict create op read word 6] }
     set empty_start [expr {[edge_time 4] + 1}]
@@ -371,7 +373,13 @@ proc wake {name title lead {check_edge 0}} {
     append text "xdrive_clk source_clk 0 0 vdrive vdrive clk sky130_fd_sc_hd__buf_2\n"
 
     append text "\n* CYCLE ENABLE\n"
-    append text "vsource_ce source_ce 0 [pwl [dict get [waveforms $cycles] CE]]\n"
+    if {$check_edge} {
+        append text "vsource_ce source_ce 0 [pwl [dict get [waveforms $cycles] CE]]\n"
+    } else {
+        append text "* Low on the moved edge, and high half a period before the next one\n"
+        set levels [dict get [waveforms [lrange $cycles 0 6]] CE]
+        append text "vsource_ce source_ce 0 [string range [pwl $levels] 0 end-1] {edge_at+[ns $half]} 0 {edge_at+[ns [expr {$half + $::edge}]]} {vdd})\n"
+    }
     append text "xdrive_ce source_ce 0 0 vdrive vdrive ce sky130_fd_sc_hd__buf_2\n"
     append text [macro_instance]
 
@@ -529,7 +537,7 @@ proc search {} {
 
 march
 access
-wake wake "BAZOT wake: first correct read after power-down, VDDP and bitlines from 0 V" 0.1n
+wake wake "BAZOT wake: first correct read after power-down, VDDP and bitlines from 0 V" 0n
 wake wake_edge "BAZOT wake edge: the read requested on a clock edge just after READY rises" -0.25n 1
 leakage
 power

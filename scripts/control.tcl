@@ -27,7 +27,7 @@ set data {}
 set dq {}
 for {set bit 0} {$bit < 16} {incr bit} { lappend data D$bit; lappend dq DQ$bit }
 puts $out "port in CLK CE WE A0 A1 A2 A3 $data CAL_BUSY CAL_FIRE READY RST_B RBL"
-puts $out "port out AL0 AL1 AL2 AL3 $dq PRE_B ISO_B SAE WEN WLEN RWL BUSY ACCEPT"
+puts $out "port out AL0 AL1 AL2 AL3 $dq PRE_B ISO_B SAE WEN WLEN RWL BUSY ACCEPT ARMED"
 puts $out "port inout VDDP VSS"
 
 puts $out "\n# INPUT LATCHES"
@@ -52,6 +52,9 @@ cell fire_mode dlrtn_1 "D=CAL_BUSY GATE_N=HOLD RESET_B=RST_B Q=FIRE"
 cell read_mode inv_1 "A=WR Y=RD"
 puts $out "# ACCEPT holds GO of the last edge until just after the next one, so the trim controller learns at its next edge whether the control took the firing."
 cell accept dlrtp_1 "D=GO GATE=HOLD RESET_B=RST_B Q=ACCEPT"
+puts $out "# ARMED copies the go gate and latch, held open, on READY and the reset release. READY at the pin waits for it, so an edge that finds READY high there finds GO_D already through the go latch."
+cell armed_gate and2_1 "A=RST_B B=READY X=ARMED_D" "READY on the same pin as in the go gate"
+cell armed dlrtn_1 "D=ARMED_D GATE_N=VSS RESET_B=RST_B Q=ARMED"
 
 puts $out "\n# CLOCK EDGE PULSE"
 puts $out "# START_B is low for one delay cell after CLK rises, long enough to set the cycle latch and short against the cycle, so the chain never depends on the clock's duty."

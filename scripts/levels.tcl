@@ -57,10 +57,11 @@ proc core_level {} {
     append text [wrap [concat .subckt core $ports]] \n
     append text "\n* POWER\n"
     append text "xheader hdr_b VDDP VPWR header\n"
-    append text [wrap [list xsequencer CLK SLEEP RESET_N busy hdr_b clamp rst_b READY iso VDDP VPWR VSS sequencer]] \n
+    append text [wrap [list xsequencer CLK SLEEP RESET_N busy armed hdr_b clamp rst_b grant READY iso VDDP VPWR VSS \
+        sequencer]] \n
     append text "\n* TIMING AND DECODE\n"
-    append text [wrap [concat xcontrol CLK CE WE [range A 4] [range DIN 16] CAL_BUSY CAL_FIRE READY rst_b rbl \
-        [range al 4] [range dq 16] pre_b iso_b sae wen wlen rwl busy accepted VDDP VSS control]] \n
+    append text [wrap [concat xcontrol CLK CE WE [range A 4] [range DIN 16] CAL_BUSY CAL_FIRE grant rst_b rbl \
+        [range al 4] [range dq 16] pre_b iso_b sae wen wlen rwl busy accepted armed VDDP VSS control]] \n
     append text "xaccept_iso accepted iso VSS VSS VPWR VPWR ACCEPT sky130_fd_sc_hd__lpflow_inputiso0p_1\n"
     append text "xreplica rbl rwl pre_b VDDP VSS replica_column\n"
     append text [wrap [concat xrowdec [range al 4] wlen clamp [range wl 16] VDDP VSS rowdec]] \n
@@ -78,7 +79,10 @@ proc core_level {} {
     append text "cwire_clamp clamp VSS {10e-15*cvpp_cor}\n"
     append text "cwire_iso iso VSS {10e-15*cvpp_cor}\n"
     append text "cwire_cal_busy CAL_BUSY VSS {10e-15*cvpp_cor}\n"
+    append text "* Reset release, grant and armed lines between the sequencer and the control.\n"
     append text "cwire_rst_b rst_b VSS {5e-15*cvpp_cor}\n"
+    append text "cwire_grant grant VSS {5e-15*cvpp_cor}\n"
+    append text "cwire_armed armed VSS {5e-15*cvpp_cor}\n"
     append text ".ends core\n"
     return $text
 }

@@ -12,13 +12,13 @@
 
 * POWER
 xheader hdr_b VDDP VPWR header
-xsequencer CLK SLEEP RESET_N busy hdr_b clamp rst_b READY iso VDDP VPWR VSS sequencer
+xsequencer CLK SLEEP RESET_N busy armed hdr_b clamp rst_b grant READY iso VDDP VPWR VSS sequencer
 
 * TIMING AND DECODE
 xcontrol CLK CE WE A0 A1 A2 A3 DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 
-+ DIN13 DIN14 DIN15 CAL_BUSY CAL_FIRE READY rst_b rbl al0 al1 al2 al3 dq0 dq1 dq2 dq3 dq4 dq5 dq6 
-+ dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15 pre_b iso_b sae wen wlen rwl busy accepted VDDP VSS 
-+ control
++ DIN13 DIN14 DIN15 CAL_BUSY CAL_FIRE grant rst_b rbl al0 al1 al2 al3 dq0 dq1 dq2 dq3 dq4 dq5 dq6 
++ dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15 pre_b iso_b sae wen wlen rwl busy accepted armed VDDP 
++ VSS control
 xaccept_iso accepted iso VSS VSS VPWR VPWR ACCEPT sky130_fd_sc_hd__lpflow_inputiso0p_1
 xreplica rbl rwl pre_b VDDP VSS replica_column
 xrowdec al0 al1 al2 al3 wlen clamp wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 
@@ -59,5 +59,8 @@ cwire_vddp VDDP VSS 300f
 cwire_clamp clamp VSS {10e-15*cvpp_cor}
 cwire_iso iso VSS {10e-15*cvpp_cor}
 cwire_cal_busy CAL_BUSY VSS {10e-15*cvpp_cor}
+* Reset release, grant and armed lines between the sequencer and the control.
 cwire_rst_b rst_b VSS {5e-15*cvpp_cor}
+cwire_grant grant VSS {5e-15*cvpp_cor}
+cwire_armed armed VSS {5e-15*cvpp_cor}
 .ends core

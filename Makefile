@@ -162,9 +162,10 @@ signoff-bazot: build/flow/bazot_trim.spice $(MERGED)
 
 # LONGER RUNS, NOT IN CI
 # Wake with a read requested on every edge and the first edge after power-down at several leads before READY,
-# at every locked corner; a negative lead puts the edge after READY.
+# at every locked corner; a negative lead puts the edge after READY. Edges well before READY are ignored, so
+# wake_edge's rows miss there and the printed figures, not the exit status, are the result.
 wake-phases: netlist $(MERGED)
-	signoff sim $(CONFIG) wake_edge -j $(JOBS) --corner tt,ss_hot,ff_hot,fs_hot,sf_cold \
+	-signoff sim $(CONFIG) wake_edge -j $(JOBS) --corner tt,ss_hot,ff_hot,fs_hot,sf_cold \
 	    --at edge_lead=0.6n,0.3n,0.1n,0n,-0.1n --out build/signoff/make-wake-phases
 
 # Power-down during a cycle at every locked corner; CI runs it at ss_hot.

@@ -69,7 +69,8 @@ Pins
      - High requests power-down, taken at a CLK edge. The array keeps its data
    * - READY
      - out
-     - High once the periphery is powered and precharged. Edges while it is low are ignored
+     - High once the periphery is powered and precharged and the control can take an edge. Every edge after it
+       rises can start a cycle
    * - RESET_N
      - in
      - Low puts the sequencer and the trim controller in idle and sets every code to 1000
@@ -134,7 +135,8 @@ all 256 places and the extracted replica column, from the signoff run named unde
 - CAL, CODE_SHIFT, CODE_LOAD and CODE_SI must be valid 4.0 ns before the rising edge and held 0.2 ns after it.
   These are the budgets that the trim controller's flow times at the slow and fast Liberty views with a 5 %
   derate, where it meets setup with 0.664 ns and hold with 0.189 ns to spare.
-- The wake figure includes one clock edge ignored just before READY rises, the worst phase of a 100 MHz clock.
+- The wake figure has its first read requested a full period after READY rises, which is the latest that the
+  first taken edge of a 100 MHz clock can come, since every edge after READY is taken.
 - While CAL_BUSY is high the clock may run at any period down to 6 ns.
 
 Normal operation
@@ -152,7 +154,9 @@ Simulation model
 ----------------
 
 ``rtl/bazot_model.sv`` is a real-number model with the macro's pins for chip simulation. It contains the trim
-controller's own RTL and gives DOUT after the access time of the corner that its parameters come from. An
+controller's own RTL and gives DOUT after the access time of the corner that its parameters come from. Its
+READY rises 5.6 ns after SLEEP falls, about the wake of the slowest corner, and it starts a cycle on every edge
+that finds READY high and on none before. An
 unknown CE, WE or ADDR at an edge where the macro could start a cycle prints a warning and makes unknown every
 word that the cycle could have written (all sixteen for an unknown address in a write), and DOUT after the
 access time if the cycle could have been a read. Unknown DIN bits are stored as unknown bits. An unknown SLEEP
@@ -164,12 +168,15 @@ Power-down
 
 Power-down is requested by SLEEP high at a CLK edge. The cycle started on that edge, if any, runs to its end,
 then the sequencer clamps the wordlines, isolates the output latches and turns the sleep headers off. READY
-falls on the sampling edge, and every later edge is ignored until READY is high again. The array, the output
+falls on the sampling edge, and every later edge is ignored until the macro has woken up. The array, the output
 latches, the sequencer and the trim controller stay on VDD, so the data, DOUT and the 64 code bits are kept.
 
 Wake-up starts when SLEEP falls and needs no clock edge. The headers charge the periphery, the sequencer holds
 the control in reset with the wordlines clamped until the periphery is sensed up and one precharge has run, and
-then raises READY. The first edge that finds READY high starts a normal cycle.
+then raises READY. READY rises only once the control's own copy of its start path has seen the wake, so the
+first edge that finds READY high starts a normal cycle at every corner. An edge a little before READY may start
+one as well: in the runs of ``make wake-phases`` edges up to 0.14 ns before READY started a cycle, and edges
+0.25 ns or more before it were ignored, at every corner.
 
 Trim procedure
 --------------
@@ -192,8 +199,8 @@ and loaded back later.
    the next CAL. Such a column is left at its end code.
 
 While CAL_BUSY is high, CE and WE are ignored and DOUT shows the firings' decisions, not stored data. A
-firing counts only if the control reports that it accepted the edge. A firing refused because READY was low,
-or because READY rose too close to the edge, is repeated. SLEEP during a search pauses it with every code
+firing counts only if the control reports that it accepted the edge, so a firing refused on an edge before
+READY rose is repeated. SLEEP during a search pauses it with every code
 kept, and the firing that was running is repeated after wake.
 
 The largest trim step exceeds its 6.0 mV limit at tt, ff_hot and sf_cold (7.13, 8.11 and 6.64 mV in the run of

@@ -474,6 +474,27 @@ Periphery
   C gave the same figures as ss_hot to every digit. The estimated loads now
   scale with the PDK's metal capacitor corner factor ``cvpp_cor`` (0.862,
   1.0 and 1.136 at low, typical and high), in CI's corners too.
+- **The first edge after READY was refused at sf_cold.** READY at the pin
+  was the net that the control ANDs with the request into its go latch, so an
+  edge started a cycle only once READY had passed that gate and the latch
+  before the latch closed. At sf_cold an edge 0.25 ns after READY was refused
+  and DOUT kept the word read before power-down (``wake_edge``, 16 wrong bits,
+  ``signoff sim`` on commit a5e442e), although the datasheet and the model
+  promise a cycle on every edge that finds READY high. Edges 0.41 and 0.46 ns
+  after READY were taken. The wake-phase runs had been made only at tt, where
+  an edge 0.15 ns after READY was taken. The sequencer's grant now drives the
+  control alone, and READY at the pin is an always-open copy of the go gate
+  and latch in the control (``ARMED``), brought to VDD through an isolation
+  cell and blocked with the grant on the sampling edge. On commit fb358ba the
+  same testbench read the word at all five corners with the edge 0.26 to
+  0.27 ns after READY. READY now comes 0.4 to 0.9 ns later, 5.57 ns after
+  SLEEP at sf_cold.
+- **Moving SLEEP moved READY.** The wake testbench placed its clock edge
+  after a first run had found READY by moving SLEEP. READY then came up to
+  0.18 ns earlier or later, because the clock's edges during wake fell
+  elsewhere, and edges aimed 0.35 ns after READY came 0.17 to 0.41 ns after
+  it at sf_cold. The wake testbenches now keep SLEEP where it was and move
+  only the first rising edge after it, so nothing before READY changes.
 
 Bit cell
 --------

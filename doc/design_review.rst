@@ -596,3 +596,24 @@ testbench written from the datasheet alone and a fresh clone run as a new user w
        row, the lever of that row.
      - ``wordline.fall_ns`` in signoff/bank.toml; ``read_bitline`` in
        signoff/pending
+
+Wake-up on transistors
+----------------------
+
+A whole-macro simulation at sf_cold, clocked as the datasheet allows, found one more fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At sf_cold the control refused a clock edge 0.25 ns after READY rose,
+       so the read requested on it never ran.
+     - minor
+     - READY rises only after the control's copy of its go path.
+     - ``wake_first_edge`` at sf_cold

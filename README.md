@@ -225,18 +225,22 @@ code line by LVS, and the two slips in the slice's schematic (the isolation gate
 against the drawn slice.
 
 Outside CI, on the netlists of the run of commit 5e315c1 (commits b6184d1 and 24515e7 hold the same circuits), and
-not run again since the replica column was extracted and the RWL and wordline drivers grew:
+not run again since the replica column was extracted, the RWL and wordline drivers grew and READY came to wait for
+the control:
 
 - `make trim-corners`: all 150 samples decided, none set CAL_FAIL, and every residual after the search lies
   within -4.10 and 4.10 mV, the widest at ff_hot.
 - `make sleepcut-corners`: no wrong bit at any of the five corners.
-- `make wake-phases` at tt: the first correct read came 5.2 to 14.9 ns after SLEEP fell over the seven clock
-  phases, the latest with the ignored edge 0.06 ns before READY.
 - `make crossings`: access 1.29 to 2.75 ns, decision 0.357 to 0.695 ns and the latch split 176 to 204 mV at
   the five crossings, and wake at ss and -40 C 16.99 ns. Only the lowest bitline in a read (30.0 to 51.4 %) and
   the stretch decision missed.
 
 On the final netlists, once each:
+
+- `make wake-phases` on commit fb358ba, with a read requested on every edge: at every corner the first edge after
+  power-down started its read when it came 0.06 to 0.14 ns before READY, within 0.05 ns of it or 0.08 to 0.14 ns
+  after it, and was ignored when it came 0.25 to 0.77 ns before READY. The rows of wake_edge miss for the ignored
+  edges, as they must, so the target's exit status is not its result.
 
 - `make search-transistors` on commit 4c44695 (the controller's gate netlist, the extracted slice, bit cell and
   replica column): the controller searched column 0 of the whole macro at tt with two mismatch samples. Both
@@ -337,7 +341,7 @@ Longer runs stay out of CI and are make targets:
 
 | Target | Runs |
 |---|---|
-| `make wake-phases` | wake with the ignored clock edge from 2 ns after to 5 ns before READY |
+| `make wake-phases` | wake with a read on every edge and the first edge from 0.6 ns before to 0.1 ns after READY, at every corner |
 | `make sleepcut-corners` | power-down during a write and a read at all five corners (CI runs ss_hot) |
 | `make trim-corners` | the trim search with its 30 mismatch samples at all five corners (CI runs ff_hot) |
 | `make crossings` | decision and access beyond the locked corners, with passives opposite the transistors, and wake at ss and -40 C |

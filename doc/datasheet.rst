@@ -121,12 +121,18 @@ all 256 places and the extracted replica column, from the signoff run named unde
      - 1.32
      - 2.21
      - 2.32
+   * - SLEEP low to READY (ns)
+     - 3.38
+     - 5.01
+     - 3.07
+     - 4.63
+     - 5.55
    * - SLEEP low to the first correct DOUT (ns)
-     - 14.6
-     - 16.8
-     - 14.1
-     - 16.2
-     - 17.0
+     - 15.1
+     - 17.7
+     - 14.4
+     - 16.9
+     - 17.9
 
 - The shortest cycle is 6 ns. The march testbench writes and reads both patterns at 6 ns at every corner, and
   at 5 ns it read wrong bits at sf_cold.
@@ -175,8 +181,8 @@ Wake-up starts when SLEEP falls and needs no clock edge. The headers charge the 
 the control in reset with the wordlines clamped until the periphery is sensed up and one precharge has run, and
 then raises READY. READY rises only once the control's own copy of its start path has seen the wake, so the
 first edge that finds READY high starts a normal cycle at every corner. An edge a little before READY may start
-one as well: in the runs of ``make wake-phases`` edges up to 0.14 ns before READY started a cycle, and edges
-0.25 ns or more before it were ignored, at every corner.
+one as well. In the runs of ``make wake-phases`` on commit fb358ba, edges up to 0.14 ns before READY started a
+cycle and edges 0.25 ns or more before it were ignored, at every corner.
 
 Trim procedure
 --------------
@@ -233,7 +239,7 @@ the 5 mV offset limit after trim and the 3 mV half step that the search leaves.
 Results
 -------
 
-Every figure comes from the run of ``.ci/run`` in a fresh clone of commit 9e3c6c2 on 2026-12-26, which ran
+Every figure comes from the run of ``.ci/run`` in a fresh clone of commit 304b9ef on 2026-12-27, which ran
 signoff on the macro, the drawn bank, the drawn bit cell and the drawn slice. "Extracted" marks a transistor
 figure with the column slice, the bit cell and the replica column as Magic extracts them, in all sixteen columns
 and all 256 places of the array, and the other blocks as schematics with estimated wire loads, and "model" a
@@ -293,17 +299,17 @@ figure of the real-number model.
      - extracted
    * - First correct read after wake (ns)
      - at most 20
-     - 14.6
-     - 16.8
-     - 14.1
-     - 16.2
-     - 17.0
+     - 15.1
+     - 17.7
+     - 14.4
+     - 16.9
+     - 17.9
      - extracted
    * - Power-down leakage, 1.98 V (uA)
      - at most 5.0
      -
      -
-     - 0.337
+     - 0.336
      -
      -
      - extracted
@@ -317,11 +323,11 @@ figure of the real-number model.
      - extracted
    * - Model access against transistors (%)
      - within 10
-     - -6.15
-     - -5.81
-     - -4.88
-     - -5.73
-     - -5.64
+     - -6.11
+     - -5.80
+     - -4.95
+     - -5.72
+     - -5.59
      - model
 
 Leakage and read power include the trim controller's gate netlist. The decoder and the output latches are

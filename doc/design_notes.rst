@@ -488,13 +488,16 @@ Periphery
   cell and blocked with the grant on the sampling edge. On commit fb358ba the
   same testbench read the word at all five corners with the edge 0.26 to
   0.27 ns after READY. READY now comes 0.4 to 0.9 ns later, 5.57 ns after
-  SLEEP at sf_cold.
+  SLEEP at sf_cold. The control also takes edges up to 0.14 ns before READY,
+  so the wake testbench's edge 0.1 ns before READY no longer gave the worst
+  phase. That testbench now requests its read a full period after READY,
+  17.9 ns after SLEEP at sf_cold in the run of ``.ci/run`` on commit 304b9ef.
 - **Moving SLEEP moved READY.** The wake testbench placed its clock edge
   after a first run had found READY by moving SLEEP. READY then came up to
   0.18 ns earlier or later, because the clock's edges during wake fell
   elsewhere, and edges aimed 0.35 ns after READY came 0.17 to 0.41 ns after
   it at sf_cold. The wake testbenches now keep SLEEP where it was and move
-  only the first rising edge after it, so nothing before READY changes.
+  only the first rising edge after it, so nothing changes before that edge.
 
 Bit cell
 --------

@@ -331,8 +331,8 @@ proc access {} {
 # WAKE
 # SLEEP falls 3.5 ns after the clock's last edge in power-down, so READY rises in the low phase that follows
 # at every corner. The first run finds READY. The second moves the next rising edge, and the edges after it,
-# to edge_lead before READY at the pins. Nothing before READY changes, so READY rises exactly where the
-# first run found it. The wake deck holds CE low on that edge, puts it at READY and requests the read on the
+# to edge_lead before READY at the pins. Nothing changes before the moved edge, so READY rises where the
+# first run found it unless that edge comes first. The wake deck holds CE low on that edge, puts it at READY and requests the read on the
 # next edge, a full period after READY. The control takes every edge after READY and some just before it, so
 # an edge refused at wake comes before READY and this is the worst phase of the clock. The wake_edge deck
 # requests a read on every edge from power-down on, puts the moved edge just after READY and checks its read

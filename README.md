@@ -123,8 +123,8 @@ the macro), and that item is open in `signoff/pending`.
 Corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 105 C, high R and C), ff_hot (1.98 V, 105 C, low R and C),
 fs_hot (slow NMOS, fast PMOS, 1.62 V, 105 C) and sf_cold (fast NMOS, slow PMOS, 1.62 V, -40 C).
 
-Every figure in these tables comes from one run of `.ci/run` in a fresh clone of commit 9e3c6c2 (2026-12-26,
-63.6 min on 8 cores), which ran `signoff run` on signoff/bazot.toml (four jobs), signoff/bank.toml,
+Every figure in these tables comes from one run of `.ci/run` in a fresh clone of commit 304b9ef (2026-12-27,
+54.5 min on 8 cores), which ran `signoff run` on signoff/bazot.toml (four jobs), signoff/bank.toml,
 signoff/bitcell.toml and signoff/colslice.toml (two jobs each). Circuit figures are on transistors in ngspice 45.
 "Extracted" means that the column slice, the bit cell and the replica column are simulated as Magic extracts them
 from the layout, in all sixteen columns and all 256 places of the array, while the decoder, control, sequencer,
@@ -143,10 +143,10 @@ real-number model, and "RTL" and "flow" the trim controller's own checks. Unmet 
 | Offset before trim, 30 mismatch samples (mV) | reported | -11.9 to 17.0 | | | | | extracted | reported |
 | Trim reach, down and up (mV) | at least 40 | 53.2, 53.3 | 44.5, 44.5 | 60.1, 60.2 | 42.0, 42.1 | 49.2, 49.2 | extracted | met |
 | Trim step, largest (mV) | at most 6.0 | **7.13** | 5.96 | **8.11** | 5.66 | **6.64** | extracted | out of reach after four attempts |
-| First correct read after wake (ns) | at most 20 | 14.6 | 16.8 | 14.1 | 16.2 | 17.0 | extracted | met |
-| Power-down leakage, 1.98 V, 105 C (uA) | at most 5.0 | | | 0.337 | | | extracted, with controller | met |
+| First correct read after wake (ns) | at most 20 | 15.1 | 17.7 | 14.4 | 16.9 | 17.9 | extracted | met |
+| Power-down leakage, 1.98 V, 105 C (uA) | at most 5.0 | | | 0.336 | | | extracted, with controller | met |
 | Read power, 100 MHz, all outputs toggling (mW) | at most 1.0 | 0.971 | | | | | extracted, with controller | met |
-| Model access time against transistors (%) | within ±10 | -6.15 | -5.81 | -4.88 | -5.73 | -5.64 | model | met |
+| Model access time against transistors (%) | within ±10 | -6.11 | -5.80 | -4.95 | -5.72 | -5.59 | model | met |
 | March, wrong bits | 0 | 0 | 0 | 0 | 0 | 0 | extracted | met |
 | Logic testbench, failed cases of 17 | 0 | 0 | | | | | RTL with the model | met |
 | Reset test, unknown outputs | 0 | 0 | | | | | RTL | met |
@@ -185,7 +185,9 @@ Project rows, set by the plan and its reviews:
 | Latch split at sense enable in the model's block deck (mV) | at least 100 at ss_hot, fs_hot | | 290 | | 233 | | met |
 | Lowest bitline after sense enable (mV) | at least 900 | 1594 | 1489 | 1835 | 1533 | 1226 | met |
 | Lowest bitline in a read (% of supply) | at least 50 | **26.2** | **42.9** | **30.9** | 51.0 | **-3.0** | out of reach after three attempts |
-| VDDP when wake starts (mV) | at most 100 | 16 | 18 | 4 | 3 | 9 | met |
+| VDDP when wake starts (mV) | at most 100 | 16 | 18 | 7 | 5 | 12 | met |
+| Wrong bits of the read on a clock edge just after READY at wake | 0 at sf_cold | | | | | 0 | met |
+| That edge after READY (ns) | 0.15 to 0.5 at sf_cold | | | | | 0.275 | met |
 | Wrong bits after power-down during a write and a read | 0 | | 0 | | | | met |
 | Wrong bits of trim firings with the wordlines off | 0 | 0 | 0 | 0 | 0 | 0 | met |
 
@@ -207,9 +209,9 @@ macro at tt, ss_hot, ff_hot, fs_hot and sf_cold:
 
 | Line | tt | ss_hot | ff_hot | fs_hot | sf_cold |
 |---|---|---|---|---|---|
-| BL (fF) | 21.5 | 22.4 | 21.1 | 22.5 | 19.8 |
+| BL (fF) | 21.5 | 22.4 | 21.1 | 22.5 | 20.6 |
 | RBL with its route to the detector (fF) | 15.2 | 15.9 | 14.7 | 16.0 | 14.7 |
-| RBL to BL | 0.708 | 0.710 | 0.698 | 0.712 | 0.740 |
+| RBL to BL | 0.708 | 0.710 | 0.698 | 0.712 | 0.714 |
 | WL, a row of sixteen cells (fF) | 38.5 | 38.2 | 38.8 | 38.4 | 37.1 |
 | RWL (fF) | 31.8 | 31.2 | 32.5 | 31.0 | 31.8 |
 
@@ -300,42 +302,44 @@ about 7.2 GB each with the trim controller's gate netlist, and both of those can
 machines here that gives four jobs. The slice, bit cell and bank configurations share the cores that are left, and
 they and the flow of the trim controller run while the macro's configuration waits for that flow.
 
-`.ci/run` in a fresh clone of commit 9e3c6c2 took 3,815 s (63.6 min) on 8 cores, against 45 minutes held for
-this step and the plan's 30: about 5 minutes for the netlists, the layout, the Tcl tests and the flow, and the
-macro's sign-off after them, of which the spec check took 3,462 s with four jobs and the faults 55 s.
-signoff/bank.toml, signoff/bitcell.toml and signoff/colslice.toml took under 4, 4 and 1 minutes beside the flow.
-The memory of the machine, sampled every 5 s, peaked at 22.0 GB of 23.5 GB. Each testbench's time in that run
+`.ci/run` in a fresh clone of commit 304b9ef took 3,270 s (54.5 min) on 8 cores, against 45 minutes held for
+this step and the plan's 30: about 4 minutes for the netlists, the layout, the Tcl tests and the flow, and the
+macro's sign-off after them, of which the spec check took 2,978 s with four jobs and the faults 65 s.
+signoff/bank.toml, signoff/bitcell.toml and signoff/colslice.toml took under 3, 6 and 2 minutes beside the flow.
+The memory of the machine, sampled every 5 s, peaked at 21.7 GB of 23.5 GB. Each testbench's time in that run
 (signoff's run folders):
 
 | Testbench | Runs | Time of all runs (s) | Longest run (s) |
 |---|---|---|---|
-| march | 5 | 4073 | 1053 (sf_cold) |
-| model | 5 | 1557 | 378 (sf_cold) |
-| wake | 5 | 1487 | 368 (sf_cold) |
-| trim | 60 | 1155 | 23 |
-| access | 5 | 1082 | 227 (sf_cold) |
-| trimcurve | 5 | 888 | 230 (sf_cold) |
-| leakage | 1 | 853 | 853 (ff_hot) |
-| firing | 5 | 704 | 186 (sf_cold) |
-| power | 1 | 653 | 653 (tt) |
-| sleepcut | 1 | 589 | 589 (ss_hot) |
-| sense | 2 | 118 | 61 (fs_hot) |
-| decision | 5 | 43 | 10 |
+| march | 5 | 3797 | 1076 (sf_cold) |
+| model | 5 | 1167 | 278 (sf_cold) |
+| wake | 5 | 1129 | 279 (sf_cold) |
+| trim | 60 | 1087 | 20 |
+| trimcurve | 5 | 775 | 196 (sf_cold) |
+| access | 5 | 737 | 159 (sf_cold) |
+| firing | 5 | 707 | 185 (sf_cold) |
+| leakage | 1 | 651 | 651 (ff_hot) |
+| sleepcut | 1 | 575 | 575 (ss_hot) |
+| power | 1 | 451 | 451 (tt) |
+| wake_edge | 1 | 322 | 322 (sf_cold) |
+| sense | 2 | 120 | 61 (fs_hot) |
+| decision | 5 | 34 | 8 |
 | logic, reset, flow | 3 | a few seconds each | |
 
-The runs add up to about 13,200 s, against 8,454 s in the run of commit 5e315c1 (40.6 min). Most of that is the
-machine: on the tree of commit a608ebe, before any change here, the access testbench at tt alone took 182 s
-under `signoff sim` against about 115 s a run in that CI run. The extracted leaves add about 10 % (203 s with
-the decoder, replica column and output latches all extracted). A whole-macro run held 3.6 to 3.8 GB and the
-power run 7.2 GB (`signoff sim`, resident memory of ngspice). On a 2-core machine of this speed (two macro jobs)
-the spec check alone would take about 110 minutes, close to the 120 minutes of a CI run. The path to the plan's
+The runs add up to about 11,550 s, against about 13,200 s in the run of commit 9e3c6c2 and 8,454 s in the run of
+commit 5e315c1 (40.6 min). The machine's speed moves these most: on the tree of commit a608ebe the access
+testbench at tt alone took 182 s under `signoff sim` against about 115 s a run in the CI run of 5e315c1. The
+extracted leaves add about 10 % (203 s with the decoder, replica column and output latches all extracted). A
+whole-macro run held 3.6 to 3.8 GB and the power run 7.2 GB (`signoff sim`, resident memory of ngspice). On a
+2-core machine of this speed (two macro jobs) the spec check alone would take about 96 minutes, within the
+120 minutes of a CI run. The path to the plan's
 30 minutes, none of which is built:
 
 - More memory: every further 3.8 GB gives one more macro job, so a 32 GB machine runs six.
 - The slice searches (trim, trimcurve and the model's thresholds) start one ngspice run for every decision, and
   about 0.45 s of each 0.75 s run loads the PDK's models. One simulator process for each search, with only its
   sources altered between decisions, would save about 1,100 s of runs at the speed of the run of 5e315c1.
-- The march is a third of the runs, and its run at sf_cold (1053 s here) is the floor of any schedule.
+- The march is a third of the runs, and its run at sf_cold (1076 s here) is the floor of any schedule.
 
 Longer runs stay out of CI and are make targets:
 

@@ -67,7 +67,7 @@ xdrive_reset_n source_reset_n 0 0 vdrive vdrive reset_n sky130_fd_sc_hd__buf_2
 
 * CLOCK
 * A 100 MHz clock up to power-down, then from edge_at on
-vsource_clk source_clk 0 pwl(0 0 0n 0 0.1n {vdd} 5n {vdd} 5.1n 0 10n 0 10.1n {vdd} 15n {vdd} 15.1n 0 20n 0 20.1n {vdd} 25n {vdd} 25.1n 0 30n 0 30.1n {vdd} 35n {vdd} 35.1n 0 40n 0 40.1n {vdd} 45n {vdd} 45.1n 0 50n 0 50.1n {vdd} 55n {vdd} 55.1n 0 60n 0 60.1n {vdd} 65n {vdd} 65.1n 0 70n 0 70.1n {vdd} 75n {vdd} 75.1n 0 80n 0 80.1n {vdd} 85n {vdd} 85.1n 0 {edge_at+0n} 0 {edge_at+0.1n} {vdd} {edge_at+5n} {vdd} {edge_at+5.1n} 0 {edge_at+10n} 0 {edge_at+10.1n} {vdd} {edge_at+15n} {vdd} {edge_at+15.1n} 0 {edge_at+20n} 0 {edge_at+20.1n} {vdd} {edge_at+25n} {vdd} {edge_at+25.1n} 0 {edge_at+30n} 0 {edge_at+30.1n} {vdd} {edge_at+35n} {vdd} {edge_at+35.1n} 0)
+vsource_clk source_clk 0 pwl(0 0 10n 0 10.1n {vdd} 15n {vdd} 15.1n 0 20n 0 20.1n {vdd} 25n {vdd} 25.1n 0 30n 0 30.1n {vdd} 35n {vdd} 35.1n 0 40n 0 40.1n {vdd} 45n {vdd} 45.1n 0 50n 0 50.1n {vdd} 55n {vdd} 55.1n 0 60n 0 60.1n {vdd} 65n {vdd} 65.1n 0 70n 0 70.1n {vdd} 75n {vdd} 75.1n 0 80n 0 80.1n {vdd} 85n {vdd} 85.1n 0 {edge_at+0n} 0 {edge_at+0.1n} {vdd} {edge_at+5n} {vdd} {edge_at+5.1n} 0 {edge_at+10n} 0 {edge_at+10.1n} {vdd} {edge_at+15n} {vdd} {edge_at+15.1n} 0 {edge_at+20n} 0 {edge_at+20.1n} {vdd} {edge_at+25n} {vdd} {edge_at+25.1n} 0 {edge_at+30n} 0 {edge_at+30.1n} {vdd} {edge_at+35n} {vdd} {edge_at+35.1n} 0)
 xdrive_clk source_clk 0 0 vdrive vdrive clk sky130_fd_sc_hd__buf_2
 
 * CYCLE ENABLE

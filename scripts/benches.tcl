@@ -332,11 +332,11 @@ proc access {} {
 # SLEEP falls 3.5 ns after the clock's last edge in power-down, so READY rises in the low phase that follows
 # at every corner. The first run finds READY. The second moves the next rising edge, and the edges after it,
 # to edge_lead before READY at the pins. Nothing changes before the moved edge, so READY rises where the
-# first run found it unless that edge comes first. The wake deck holds CE low on that edge, puts it at READY and requests the read on the
-# next edge, a full period after READY. The control takes every edge after READY and some just before it, so
-# an edge refused at wake comes before READY and this is the worst phase of the clock. The wake_edge deck
-# requests a read on every edge from power-down on, puts the moved edge just after READY and checks its read
-# before the next edge can move DOUT.
+# first run found it unless that edge comes first. The wake deck holds CE low on that edge, puts it at READY
+# and requests the read on the next edge, a full period after READY. The control takes every edge after READY
+# and some just before it, so an edge refused at wake comes before READY and this is the worst phase of the
+# clock. The wake_edge deck requests a read on every edge from power-down on, puts the moved edge just after
+# READY and checks its read before the next edge can move DOUT.
 proc wake {name title lead {check_edge 0}} {
     set data 0x3C96
     set half [expr {$::period / 2}]
@@ -349,7 +349,6 @@ proc wake {name title lead {check_edge 0}} {
     set empty_start [expr {[edge_time 4] + 1}]
     set empty_stop [expr {[edge_time 6] - 3}]
     set sleep_time [expr {[edge_time 6] + 3.5}]
-    set last_fixed [expr {int([edge_time 6] / $::period)}]
     set text [deck_head $title]
     append text "* How long before READY the moved clock edge comes at the pins; negative puts it after READY.\n"
     append text ".param edge_lead=$lead\n"
@@ -359,11 +358,7 @@ proc wake {name title lead {check_edge 0}} {
 
     append text "\n* CLOCK\n"
     append text "* A 100 MHz clock up to power-down, then from edge_at on\n"
-    set fixed {}
-    for {set index 0} {$index <= $last_fixed} {incr index} {
-        lappend fixed [list [expr {$index * $::period}] 1] [list [expr {$index * $::period + $half}] 0]
-    }
-    set clock [string range [pwl $fixed] 0 end-1]
+    set clock [string range [clock_pwl [llength $cycles] 7] 0 end-1]
     for {set later 0} {$later < 4} {incr later} {
         set offset [expr {$later * $::period}]
         append clock " {edge_at+[ns $offset]} 0 {edge_at+[ns [expr {$offset + $::edge}]]} {vdd}"
@@ -395,13 +390,13 @@ proc wake {name title lead {check_edge 0}} {
     set wake_edges "meas tran sleep_fall when v(sleep)=\$&half fall=1 td=[ns [edge_time 5]]\n"
     append wake_edges "meas tran ready_rise when v(ready)=\$&half rise=1 td=[ns [edge_time 5]]\n"
     append text $wake_edges
-    append text "meas tran clock_pin when v(clk)=\$&half rise=1 td=[ns [expr {$last_fixed * $::period - 1}]]\n"
-    append text "let moved = ready_rise - v(lead)\[0\] - (clock_pin - [expr {$last_fixed * $::period}]e-9)\n"
+    append text "meas tran clock_pin when v(clk)=\$&half rise=1 td=[ns [expr {[edge_time 6] - 1}]]\n"
+    append text "let moved = ready_rise - v(lead)\[0\] - (clock_pin - [edge_time 6]e-9)\n"
     append text "alterparam edge_at = \$&moved\n"
     append text "* Three periods after the moved edge cover the read on the edge after it.\n"
     append text "reset\n[transient 0.2n [edge_time 10]]"
     append text $wake_edges
-    append text "meas tran edge_pin when v(clk)=\$&half rise=1 td=[ns [expr {$last_fixed * $::period + 1}]]\n"
+    append text "meas tran edge_pin when v(clk)=\$&half rise=1 td=[ns [expr {[edge_time 6] + 1}]]\n"
     append text "meas tran vddp_wake find v(xmacro.xcore.vddp) at=\$&sleep_fall\n"
     set names {}
     for {set bit 0} {$bit < 16} {incr bit} {

@@ -126,7 +126,7 @@ all 256 places and the extracted replica column, from the signoff run named unde
      - 5.01
      - 3.07
      - 4.63
-     - 5.55
+     - 5.56
    * - SLEEP low to the first correct DOUT (ns)
      - 15.1
      - 17.7
@@ -239,7 +239,7 @@ the 5 mV offset limit after trim and the 3 mV half step that the search leaves.
 Results
 -------
 
-Every figure comes from the run of ``.ci/run`` in a fresh clone of commit 304b9ef on 2026-12-27, which ran
+Every figure comes from the run of ``.ci/run`` in a fresh clone of commit d35a956 on 2026-12-27, which ran
 signoff on the macro, the drawn bank, the drawn bit cell and the drawn slice. "Extracted" marks a transistor
 figure with the column slice, the bit cell and the replica column as Magic extracts them, in all sixteen columns
 and all 256 places of the array, and the other blocks as schematics with estimated wire loads, and "model" a

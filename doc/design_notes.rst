@@ -491,7 +491,7 @@ Periphery
   SLEEP at sf_cold. The control also takes edges up to 0.14 ns before READY,
   so the wake testbench's edge 0.1 ns before READY no longer gave the worst
   phase. That testbench now requests its read a full period after READY,
-  17.9 ns after SLEEP at sf_cold in the run of ``.ci/run`` on commit 304b9ef.
+  17.9 ns after SLEEP at sf_cold in the run of ``.ci/run`` on commit d35a956.
 - **Moving SLEEP moved READY.** The wake testbench placed its clock edge
   after a first run had found READY by moving SLEEP. READY then came up to
   0.18 ns earlier or later, because the clock's edges during wake fell

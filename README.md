@@ -123,7 +123,7 @@ the macro), and that item is open in `signoff/pending`.
 Corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 105 C, high R and C), ff_hot (1.98 V, 105 C, low R and C),
 fs_hot (slow NMOS, fast PMOS, 1.62 V, 105 C) and sf_cold (fast NMOS, slow PMOS, 1.62 V, -40 C).
 
-Every figure in these tables comes from one run of `.ci/run` in a fresh clone of commit 304b9ef (2026-12-27,
+Every figure in these tables comes from one run of `.ci/run` in a fresh clone of commit d35a956 (2026-12-27,
 54.5 min on 8 cores), which ran `signoff run` on signoff/bazot.toml (four jobs), signoff/bank.toml,
 signoff/bitcell.toml and signoff/colslice.toml (two jobs each). Circuit figures are on transistors in ngspice 45.
 "Extracted" means that the column slice, the bit cell and the replica column are simulated as Magic extracts them
@@ -187,7 +187,7 @@ Project rows, set by the plan and its reviews:
 | Lowest bitline in a read (% of supply) | at least 50 | **26.2** | **42.9** | **30.9** | 51.0 | **-3.0** | out of reach after three attempts |
 | VDDP when wake starts (mV) | at most 100 | 16 | 18 | 7 | 5 | 12 | met |
 | Wrong bits of the read on a clock edge just after READY at wake | 0 at sf_cold | | | | | 0 | met |
-| That edge after READY (ns) | 0.15 to 0.5 at sf_cold | | | | | 0.275 | met |
+| That edge after READY (ns) | 0.15 to 0.5 at sf_cold | | | | | 0.273 | met |
 | Wrong bits after power-down during a write and a read | 0 | | 0 | | | | met |
 | Wrong bits of trim firings with the wordlines off | 0 | 0 | 0 | 0 | 0 | 0 | met |
 
@@ -302,36 +302,36 @@ about 7.2 GB each with the trim controller's gate netlist, and both of those can
 machines here that gives four jobs. The slice, bit cell and bank configurations share the cores that are left, and
 they and the flow of the trim controller run while the macro's configuration waits for that flow.
 
-`.ci/run` in a fresh clone of commit 304b9ef took 3,270 s (54.5 min) on 8 cores, against 45 minutes held for
+`.ci/run` in a fresh clone of commit d35a956 took 3,272 s (54.5 min) on 8 cores, against 45 minutes held for
 this step and the plan's 30: about 4 minutes for the netlists, the layout, the Tcl tests and the flow, and the
-macro's sign-off after them, of which the spec check took 2,978 s with four jobs and the faults 65 s.
-signoff/bank.toml, signoff/bitcell.toml and signoff/colslice.toml took under 3, 6 and 2 minutes beside the flow.
+macro's sign-off after them, of which the spec check took 2,972 s with four jobs and the faults 57 s.
+signoff/bank.toml, signoff/bitcell.toml and signoff/colslice.toml took under 4, 6 and 2 minutes beside the flow.
 The memory of the machine, sampled every 5 s, peaked at 21.7 GB of 23.5 GB. Each testbench's time in that run
 (signoff's run folders):
 
 | Testbench | Runs | Time of all runs (s) | Longest run (s) |
 |---|---|---|---|
-| march | 5 | 3797 | 1076 (sf_cold) |
-| model | 5 | 1167 | 278 (sf_cold) |
-| wake | 5 | 1129 | 279 (sf_cold) |
-| trim | 60 | 1087 | 20 |
-| trimcurve | 5 | 775 | 196 (sf_cold) |
-| access | 5 | 737 | 159 (sf_cold) |
-| firing | 5 | 707 | 185 (sf_cold) |
-| leakage | 1 | 651 | 651 (ff_hot) |
-| sleepcut | 1 | 575 | 575 (ss_hot) |
-| power | 1 | 451 | 451 (tt) |
-| wake_edge | 1 | 322 | 322 (sf_cold) |
-| sense | 2 | 120 | 61 (fs_hot) |
-| decision | 5 | 34 | 8 |
+| march | 5 | 3759 | 1064 (sf_cold) |
+| model | 5 | 1191 | 293 (sf_cold) |
+| wake | 5 | 1122 | 279 (sf_cold) |
+| trim | 60 | 1100 | 21 |
+| trimcurve | 5 | 796 | 201 (sf_cold) |
+| access | 5 | 702 | 156 (sf_cold) |
+| leakage | 1 | 653 | 653 (ff_hot) |
+| firing | 5 | 638 | 165 (sf_cold) |
+| sleepcut | 1 | 560 | 560 (ss_hot) |
+| power | 1 | 456 | 456 (tt) |
+| wake_edge | 1 | 331 | 331 (sf_cold) |
+| sense | 2 | 116 | 62 (fs_hot) |
+| decision | 5 | 33 | 8 |
 | logic, reset, flow | 3 | a few seconds each | |
 
-The runs add up to about 11,550 s, against about 13,200 s in the run of commit 9e3c6c2 and 8,454 s in the run of
+The runs add up to about 11,460 s, against about 13,200 s in the run of commit 9e3c6c2 and 8,454 s in the run of
 commit 5e315c1 (40.6 min). The machine's speed moves these most: on the tree of commit a608ebe the access
 testbench at tt alone took 182 s under `signoff sim` against about 115 s a run in the CI run of 5e315c1. The
 extracted leaves add about 10 % (203 s with the decoder, replica column and output latches all extracted). A
 whole-macro run held 3.6 to 3.8 GB and the power run 7.2 GB (`signoff sim`, resident memory of ngspice). On a
-2-core machine of this speed (two macro jobs) the spec check alone would take about 96 minutes, within the
+2-core machine of this speed (two macro jobs) the spec check alone would take about 95 minutes, within the
 120 minutes of a CI run. The path to the plan's
 30 minutes, none of which is built:
 
@@ -339,7 +339,7 @@ whole-macro run held 3.6 to 3.8 GB and the power run 7.2 GB (`signoff sim`, resi
 - The slice searches (trim, trimcurve and the model's thresholds) start one ngspice run for every decision, and
   about 0.45 s of each 0.75 s run loads the PDK's models. One simulator process for each search, with only its
   sources altered between decisions, would save about 1,100 s of runs at the speed of the run of 5e315c1.
-- The march is a third of the runs, and its run at sf_cold (1076 s here) is the floor of any schedule.
+- The march is a third of the runs, and its run at sf_cold (1064 s here) is the floor of any schedule.
 
 Longer runs stay out of CI and are make targets:
 

@@ -103,7 +103,12 @@ Timing
 ------
 
 Every figure below is on transistors with the extracted slice in all sixteen columns, the extracted bit cell in
-all 256 places and the extracted replica column, from the signoff run named under Results.
+all 256 places and the extracted replica column, from the signoff run named under Results. The row decoder and
+the output latches, though drawn, and the control, sequencer and headers, not drawn yet, are simulated as
+schematics with estimated wire loads. The kit's standard cells in them are the kit's SPICE netlists, which leave
+out each cell's own wiring and junctions, so access and wake read lower here than the drawn periphery will give.
+Each DOUT drives the D pin of a kit sky130_fd_sc_hd__dfxtp_1 and 10 fF of route, and READY a kit
+sky130_fd_sc_hd__buf_2.
 
 .. list-table::
    :header-rows: 1
@@ -134,8 +139,10 @@ all 256 places and the extracted replica column, from the signoff run named unde
      - 16.9
      - 17.9
 
-- The shortest cycle is 6 ns. The march testbench writes and reads both patterns at 6 ns at every corner, and
-  at 5 ns it read wrong bits at sf_cold.
+- No shortest cycle is stated. The march testbench writes and reads both patterns at a 6 ns cycle at every
+  corner with the kit's standard cells as their SPICE netlists, and at 5 ns it read wrong bits at sf_cold. With
+  each cell's own wiring and junctions, as extracted from the kit's layouts, back-to-back reads at 6 ns fail at
+  sf_cold.
 - CE, WE, ADDR, DIN and SLEEP are applied 3 ns before and held 3 ns after the rising edge in the march
   testbench, and 5 ns in the others. Tighter setup and hold times have not been characterized.
 - CAL, CODE_SHIFT, CODE_LOAD and CODE_SI must be valid 4.0 ns before the rising edge and held 0.2 ns after it.
@@ -143,7 +150,8 @@ all 256 places and the extracted replica column, from the signoff run named unde
   derate, where it meets setup with 0.664 ns and hold with 0.189 ns to spare.
 - The wake figure has its first read requested a full period after READY rises, which is the latest that the
   first taken edge of a 100 MHz clock can come, since every edge after READY is taken.
-- While CAL_BUSY is high the clock may run at any period down to 6 ns.
+- While CAL_BUSY is high, the trim controller's flow meets its timing at a 6 ns clock, and the firings of the
+  search are simulated on transistors at a 10 ns cycle.
 
 Normal operation
 ----------------
@@ -240,10 +248,14 @@ Results
 -------
 
 Every figure comes from the run of ``.ci/run`` in a fresh clone of commit d35a956 on 2026-12-27, which ran
-signoff on the macro, the drawn bank, the drawn bit cell and the drawn slice. "Extracted" marks a transistor
-figure with the column slice, the bit cell and the replica column as Magic extracts them, in all sixteen columns
-and all 256 places of the array, and the other blocks as schematics with estimated wire loads, and "model" a
-figure of the real-number model.
+signoff on the macro, the drawn bank, the drawn bit cell and the drawn slice, except the read power of the
+macro as drawn, whose run is named below the table. "Extracted" marks a transistor figure with the column slice,
+the bit cell and the replica column as Magic extracts them, in all sixteen columns and all 256 places of the
+array, and the other blocks as schematics with estimated wire loads; "bank extracted" adds the drawn row
+decoder and output latches as Magic extracts them, and "model" marks a figure of the real-number model. The
+kit's standard cells in the schematics are the kit's SPICE netlists, which leave out each cell's own wiring and
+junctions, so access, wake and power read lower here than the drawn periphery will give. Each DOUT drives the D
+pin of a kit sky130_fd_sc_hd__dfxtp_1 and 10 fF of route.
 
 .. list-table::
    :header-rows: 1
@@ -313,14 +325,14 @@ figure of the real-number model.
      -
      -
      - extracted
-   * - Read power at 100 MHz (mW)
+   * - Read power at 100 MHz, each DOUT into a dfxtp_1 D pin and 10 fF (mW)
      - at most 1.0
-     - 0.971
+     - 1.054 (missed); 0.971 with the decoder and output latches as schematics
      -
      -
      -
      -
-     - extracted
+     - bank extracted
    * - Model access against transistors (%)
      - within 10
      - -6.11
@@ -330,9 +342,11 @@ figure of the real-number model.
      - -5.59
      - model
 
-Leakage and read power include the trim controller's gate netlist. The decoder and the output latches are
-simulated as schematics in these figures, because their extracted wiring takes read power to 1.054 mW. The
-largest trim step misses its limit at
+Leakage and read power include the trim controller's gate netlist. Read power misses its limit for the macro
+as drawn: with the row decoder and the output latches extracted, the power testbench read 1.054 mW
+(``signoff sim`` at tt on the layout of commit 17a3566 with the control of commit 4c44695), and the row stays
+open as the item macro_extraction. The other figures, and the 0.971 mW, simulate those two blocks as schematics,
+because their extracted wiring takes read power over its limit. The largest trim step misses its limit at
 three corners, because the gain of a load-imbalance trim follows the supply. The row is out of reach after
 four recorded attempts (the records Trim step, attempt 2 to 5). The search still leaves every one of 30 mismatch samples within 5 mV at tt
 and at ff_hot, where the step is largest.

@@ -461,9 +461,9 @@ Periphery
   and 12, exactly those that differ from the word before, kept the previous
   word's value. The inputs change half a cycle before the edge, and at sf_cold
   the cycle before still holds the input latches closed. The march at 5.5 and
-  6 ns read back without error at sf_cold. It now runs at 6 ns, which is also
-  the datasheet's minimum cycle, and took 11.5 min at sf_cold on the schematic
-  slice with four other whole-macro runs on the machine. With the extracted
+  6 ns read back without error at sf_cold. It now runs at 6 ns and took
+  11.5 min at sf_cold on the schematic slice with four other whole-macro runs
+  on the machine. With the extracted
   slice it took 895 s on one core (``signoff sim`` on commit f2bbe83) and
   903 s inside CI, on the 15 min budget. On commit 6820622 it took 849 s
   inside CI and 901 s in a signoff run with five jobs, and 891 s inside CI on

@@ -290,9 +290,9 @@ results were reviewed once more. Each finding came with its failing case.
    * - 7
      - The march took 893 to 985 s at sf_cold, and CI took 26 to 33 minutes.
      - moderate
-     - The march runs at 6 ns, the minimum cycle with margin (5 ns fails at
-       sf_cold). With the extracted slice the march at sf_cold still takes
-       903 s inside CI, so the run time stays on the open list.
+     - The march runs at 6 ns (5 ns fails at sf_cold). With the extracted
+       slice the march at sf_cold still takes 903 s inside CI, so the run
+       time stays on the open list.
      - march at every corner in CI; CI's wall time in the README
 
 Review of the macro layout plan

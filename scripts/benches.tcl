@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 
 set period 10.0       ;# ns, 100 MHz
-set march_period 6.0  ;# ns, the minimum cycle with margin: at 5 ns sf_cold reads wrong bits
+set march_period 6.0  ;# ns: at 5 ns sf_cold reads wrong bits
 set first_edge 20.0   ;# ns, after power-up and reset
 set edge 0.1          ;# ns, input edges
 set levels {spice/column.spice spice/array.spice spice/core.spice spice/macro.spice}

@@ -125,13 +125,17 @@ fs_hot (slow NMOS, fast PMOS, 1.62 V, 105 C) and sf_cold (fast NMOS, slow PMOS, 
 
 Every figure in these tables comes from one run of `.ci/run` in a fresh clone of commit d35a956 (2026-12-27,
 54.5 min on 8 cores), which ran `signoff run` on signoff/bazot.toml (four jobs), signoff/bank.toml,
-signoff/bitcell.toml and signoff/colslice.toml (two jobs each). Circuit figures are on transistors in ngspice 45.
-"Extracted" means that the column slice, the bit cell and the replica column are simulated as Magic extracts them
-from the layout, in all sixteen columns and all 256 places of the array, while the decoder, control, sequencer,
-headers and output latches are their schematics with estimated wire loads (signoff prints these as "on the
-schematic"). Leakage and
-read power include the trim controller's gate netlist from the OpenROAD flow. "Model" marks a figure of the
-real-number model, and "RTL" and "flow" the trim controller's own checks. Unmet figures are in bold and stand in
+signoff/bitcell.toml and signoff/colslice.toml (two jobs each), except the read power of the macro as drawn,
+whose run is named below the tables. Circuit figures are on transistors in ngspice 45. "Extracted" means that
+the column slice, the bit cell and the replica column are simulated as Magic extracts them from the layout, in
+all sixteen columns and all 256 places of the array, while the decoder, control, sequencer, headers and output
+latches are their schematics with estimated wire loads (signoff prints these as "on the schematic"). The kit's
+standard cells in those schematics are the kit's SPICE netlists, which leave out each cell's own wiring and
+junctions, so access, wake and power read lower here than the drawn periphery will give. "Bank extracted" adds
+the drawn decoder and output latches as Magic extracts them. Each DOUT drives the D pin of a kit
+sky130_fd_sc_hd__dfxtp_1 and 10 fF of route, and READY a kit sky130_fd_sc_hd__buf_2. Leakage and read power
+include the trim controller's gate netlist from the OpenROAD flow. "Model" marks a figure of the real-number
+model, and "RTL" and "flow" the trim controller's own checks. Unmet figures are in bold and stand in
 `signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ff_hot | fs_hot | sf_cold | Netlist | Status |
@@ -145,7 +149,7 @@ real-number model, and "RTL" and "flow" the trim controller's own checks. Unmet 
 | Trim step, largest (mV) | at most 6.0 | **7.13** | 5.96 | **8.11** | 5.66 | **6.64** | extracted | out of reach after four attempts |
 | First correct read after wake (ns) | at most 20 | 15.1 | 17.7 | 14.4 | 16.9 | 17.9 | extracted | met |
 | Power-down leakage, 1.98 V, 105 C (uA) | at most 5.0 | | | 0.336 | | | extracted, with controller | met |
-| Read power, 100 MHz, all outputs toggling (mW) | at most 1.0 | 0.971 | | | | | extracted, with controller | met |
+| Read power, 100 MHz, all outputs toggling (mW) | at most 1.0 | **1.054** as drawn; 0.971 with the decoder and output latches as schematics | | | | | bank extracted, with controller | missed (open item macro_extraction) |
 | Model access time against transistors (%) | within ±10 | -6.11 | -5.80 | -4.95 | -5.72 | -5.59 | model | met |
 | March, wrong bits | 0 | 0 | 0 | 0 | 0 | 0 | extracted | met |
 | Logic testbench, failed cases of 17 | 0 | 0 | | | | | RTL with the model | met |
@@ -168,10 +172,13 @@ the output latch and the bank. The model's access time is 1.25 to 2.47 ns agains
 the fast view 2.970 ns and 0.189 ns.
 
 Read power was held at 0.95 mW before the array was drawn, 5 % under its limit, for the wire that the layout
-adds. The extracted replica column and the retimed RWL driver took it to 0.971 mW. With the decoder and the
-output latches extracted as well it reads 1.054 mW, so those two stay schematics in the macro (design notes,
-Bank in the macro). The design notes (Read energy, and Extracted bit cell in the macro) give what each earlier
-change cost or saved, from 0.996 mW in the run on commit 309e300 to 0.942 mW on commit 5e315c1.
+adds. The extracted replica column and the retimed RWL driver took it to 0.971 mW, the figure of the run on
+commit d35a956 with the decoder and the output latches as schematics. With those two extracted as well, as
+drawn, the power testbench read 1.054 mW (`signoff sim` at tt on the layout keys of commit 17a3566 with the
+control of commit 4c44695; design notes, Bank in the macro), so the row is missed for the macro as drawn and
+stays open as macro_extraction in `signoff/pending`. The macro's testbenches in signoff keep those two as
+schematics. The design notes (Read energy, and Extracted bit cell in the macro) give what each earlier change
+cost or saved, from 0.996 mW in the run on commit 309e300 to 0.942 mW on commit 5e315c1.
 
 Project rows, set by the plan and its reviews:
 
@@ -258,10 +265,11 @@ On the final netlists, once each:
 
 Runs from earlier commits, with their results, are in the design notes: the trim search at all five corners on
 earlier slices, the march at shorter cycles, and the netgen comparison of each drawn schematic with the netlist
-it replaced. The march runs at a 6 ns cycle, which is also the shortest cycle that every corner reads back with
-margin (5 ns fails at sf_cold). The control, the sequencer, the headers and the trim controller are not drawn,
-and the drawn decoder and output latches are simulated as schematics in the macro. The passive corners reach
-the estimated wire loads through the
+it replaced. The march runs at a 6 ns cycle and passes at every corner with the kit's standard cells as their
+SPICE netlists (at 5 ns it fails at sf_cold). With each cell's own wiring and junctions, as extracted from the
+kit's layouts, back-to-back reads at 6 ns fail at sf_cold, so no shortest cycle of the macro is stated. The
+control, the sequencer, the headers and the trim controller are not drawn, and the drawn decoder and output
+latches are simulated as schematics in the macro. The passive corners reach the estimated wire loads through the
 PDK's capacitance corner, and the extracted wiring keeps Magic's typical values.
 
 ## Building and testing

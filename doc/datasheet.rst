@@ -254,8 +254,7 @@ the bit cell and the replica column as Magic extracts them, in all sixteen colum
 array, and the other blocks as schematics with estimated wire loads; "bank extracted" adds the drawn row
 decoder and output latches as Magic extracts them, and "model" marks a figure of the real-number model. The
 kit's standard cells in the schematics are the kit's SPICE netlists, which leave out each cell's own wiring and
-junctions, so access, wake and power read lower here than the drawn periphery will give. Each DOUT drives the D
-pin of a kit sky130_fd_sc_hd__dfxtp_1 and 10 fF of route.
+junctions, so access, wake and power read lower here than the drawn periphery will give.
 
 .. list-table::
    :header-rows: 1

@@ -463,11 +463,10 @@ Periphery
   the cycle before still holds the input latches closed. The march at 5.5 and
   6 ns read back without error at sf_cold. It now runs at 6 ns and took
   11.5 min at sf_cold on the schematic slice with four other whole-macro runs
-  on the machine. With the extracted
-  slice it took 895 s on one core (``signoff sim`` on commit f2bbe83) and
-  903 s inside CI, on the 15 min budget. On commit 6820622 it took 849 s
-  inside CI and 901 s in a signoff run with five jobs, and 891 s inside CI on
-  commit 8651de7.
+  on the machine. With the extracted slice it took 895 s on one core
+  (``signoff sim`` on commit f2bbe83) and 903 s inside CI, on the 15 min
+  budget. On commit 6820622 it took 849 s inside CI and 901 s in a signoff run
+  with five jobs, and 891 s inside CI on commit 8651de7.
 - **The passive corners did not reach the wire loads.** signoff's res and
   cap corners select the PDK's resistor and capacitor model parameters, and
   every estimated wire load was a plain capacitor, so ss devices with low R and

@@ -176,9 +176,9 @@ adds. The extracted replica column and the retimed RWL driver took it to 0.971 m
 commit d35a956 with the decoder and the output latches as schematics. With those two extracted as well, as
 drawn, the power testbench read 1.054 mW (`signoff sim` at tt on the layout keys of commit 17a3566 with the
 control of commit 4c44695; design notes, Bank in the macro), so the row is missed for the macro as drawn and
-stays open as macro_extraction in `signoff/pending`. The macro's testbenches in signoff keep those two as
-schematics. The design notes (Read energy, and Extracted bit cell in the macro) give what each earlier change
-cost or saved, from 0.996 mW in the run on commit 309e300 to 0.942 mW on commit 5e315c1.
+stays open as macro_extraction in `signoff/pending`. The design notes (Read energy, and Extracted bit cell in the
+macro) give what each earlier change cost or saved, from 0.996 mW in the run on commit 309e300 to 0.942 mW on
+commit 5e315c1.
 
 Project rows, set by the plan and its reviews:
 
